@@ -1,0 +1,42 @@
+RTL       := rtl/kaolect_cal.sv rtl/kaolect_cal_cosim.sv
+COSIM_TOP := kaolect_cal_cosim
+COSIM_DIR := build/cosim
+COSIM_LIB := build/kaolect_cal_cosim.so
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: cosim lint test signoff check rect clean
+
+cosim: $(COSIM_LIB)
+
+# vlnggen names its library after a .v source only, so with .sv sources it writes
+# ".so" and "_obj_dir" into the working folder. It is run in a fresh folder of its
+# own and the library is renamed. It also exits 0 when Verilator fails, so the
+# library itself is checked.
+$(COSIM_LIB): $(RTL)
+	rm -rf $(COSIM_DIR) $@
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module $(COSIM_TOP) $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1 || true
+	@test -s $(COSIM_DIR)/.so || { tail -n 40 $(COSIM_DIR)/vlnggen.log; echo "vlnggen made no library, see $(COSIM_DIR)/vlnggen.log"; exit 1; }
+	mv $(COSIM_DIR)/.so $@
+
+test:
+	python3 -m pytest -q tests
+
+# every configuration, whole; only SIGNOFF PASS is signed off, and an open
+# row must stand in signoff/pending
+signoff: cosim
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+check: cosim test signoff
+
+# the main job: the whole circuit at typical
+rect: cosim
+	signoff sim signoff/kaolect.toml rect --corner tt
+
+lint:
+	verilator --lint-only -Wall --top-module kaolect_cal rtl/kaolect_cal.sv
+	verilator --lint-only -Wall --top-module $(COSIM_TOP) $(RTL)
+
+clean:
+	rm -rf $(COSIM_DIR) $(COSIM_LIB)

@@ -1,0 +1,167 @@
+kaolect cmp: reference and both paths, each switch node driven through whole conduction humps into C_t
+
+.include ip/kaolect.spice
+
+.param emf={0.11*vdd}
+.csparam vdd_value={vdd}
+
+* rail at the corner supply through a real source resistance
+vrail rail_src 0 pwl(0 0 0.3u {vdd})
+rrail rail_src rail 2
+xcrail rail 0 cap_cmim w=365u l=365u
+
+* reference with its other loads
+xref rail 0 ibias_a ibias_b ibias_l ibias_p ibias_s vref ready bias_ref
+xdl ibias_l ibias_l 0 0 sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdp ibias_p ibias_p 0 0 sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xds ibias_s ibias_s 0 0 sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* trim codes step once a cycle from 0 to 15, between the end of the a hump and
+* the start of the b hump, through a source resistance with real edges
+bk kk 0 v=max(0, min(15, floor((time - 50e-9)*13.56e6) - 12))
+bc3 c3s 0 v={vdd}*(floor(v(kk)/8) - 2*floor(v(kk)/16))
+bc2 c2s 0 v={vdd}*(floor(v(kk)/4) - 2*floor(v(kk)/8))
+bc1 c1s 0 v={vdd}*(floor(v(kk)/2) - 2*floor(v(kk)/4))
+bc0 c0s 0 v={vdd}*(v(kk) - 2*floor(v(kk)/2))
+rc3 c3s c3 2k
+rc2 c2s c2 2k
+rc1 c1s c1 2k
+rc0 c0s c0 2k
+
+* receiving coil and tuning capacitor as in the whole circuit; the rail is
+* held at the corner supply, so each hump is fixed by the field alone
+vemf emf_p emf_n sin(0 {emf} 13.56meg 0 0 0)
+lcoil emf_p coil 2.7u
+rcoil coil vina 11.5
+xct vina emf_n cap_cmim w=181u l=181u
+rfloat emf_n 0 1g
+vcoil emf_n vinb 0
+xn vina vinb 0 rect_nmos
+
+* paths, the switch current through an ammeter each
+xpa vina outa rail 0 ibias_a ready c3 c2 c1 c0 toff_a path
+xpb vinb outb rail 0 ibias_b ready c3 c2 c1 c0 toff_b path
+vsa outa rail 0
+vsb outb rail 0
+
+.save v(vina) v(vinb) v(rail) v(xpa.gate) v(xpb.gate) v(xpa.c) v(xpb.c) v(ready) v(kk)
+.tran 0.05n 2.12u 0 0.5n uic
+
+.control
+run
+let half = vdd_value/2
+let period = 1/13.56e6
+let t_sweep = 50e-9 + 12*period
+let ready_at = -1
+meas tran ready_at when v(ready)=$&half rise=1
+if ready_at lt 0 | ready_at gt 0.8e-6
+  echo "cmp: the reference did not enable the paths in time"
+  quit 1
+end
+let dva = v(vina) - v(rail)
+let dvb = v(vinb) - v(rail)
+
+* per code and path: sign of the switch node just after turn-off (positive:
+* forward current was left), the decision threshold and the turn-on error
+let sa = vector(16)
+let sb = vector(16)
+let tha = vector(16)
+let thb = vector(16)
+let ona = vector(16)
+let onb = vector(16)
+let drva = vector(16)
+let drvb = vector(16)
+let k = 0
+while k lt 16
+  let w1 = t_sweep + k*period
+  let w2 = w1 + period
+    let t_off = -1
+    let t_dec = -1
+    let t_on = -1
+    let t_up = -1
+    meas tran t_off when v(xpa.gate)=$&half rise=1 from=$&w1 to=$&w2
+    meas tran t_dec when v(xpa.c)=$&half fall=1 from=$&w1 to=$&w2
+    meas tran t_on when v(xpa.gate)=$&half fall=1 from=$&w1 to=$&w2
+    meas tran t_up when dva=0 rise=1 from=$&w1 to=$&w2
+    if t_off lt 0 | t_dec lt 0 | t_on lt 0 | t_up lt 0
+      echo "cmp: path a found no complete hump at code $&k"
+      quit 1
+    end
+    let t_after = t_off + 0.5e-9
+    meas tran s_k find dva at=$&t_after
+    meas tran th_k find dva at=$&t_dec
+    let sa[k] = s_k
+    let tha[k] = 1000*th_k
+    let ona[k] = 1e9*(t_on - t_up)
+    let drva[k] = 1e9*(t_off - t_dec)
+    let t_off = -1
+    let t_dec = -1
+    let t_on = -1
+    let t_up = -1
+    meas tran t_off when v(xpb.gate)=$&half rise=1 from=$&w1 to=$&w2
+    meas tran t_dec when v(xpb.c)=$&half fall=1 from=$&w1 to=$&w2
+    meas tran t_on when v(xpb.gate)=$&half fall=1 from=$&w1 to=$&w2
+    meas tran t_up when dvb=0 rise=1 from=$&w1 to=$&w2
+    if t_off lt 0 | t_dec lt 0 | t_on lt 0 | t_up lt 0
+      echo "cmp: path b found no complete hump at code $&k"
+      quit 1
+    end
+    let t_after = t_off + 0.5e-9
+    meas tran s_k find dvb at=$&t_after
+    meas tran th_k find dvb at=$&t_dec
+    let sb[k] = s_k
+    let thb[k] = 1000*th_k
+    let onb[k] = 1e9*(t_on - t_up)
+    let drvb[k] = 1e9*(t_off - t_dec)
+  let k = k + 1
+end
+
+* code at which the switch opens at zero current, by interpolation
+let zero_a = -1
+if sa[0] le 0
+  let zero_a = 0
+end
+if sa[15] gt 0
+  let zero_a = 15
+end
+let k = 0
+while k lt 15
+  if zero_a lt 0 & sa[k] gt 0 & sa[k+1] le 0
+    let zero_a = k + sa[k]/(sa[k] - sa[k+1])
+  end
+  let k = k + 1
+end
+let zero_b = -1
+if sb[0] le 0
+  let zero_b = 0
+end
+if sb[15] gt 0
+  let zero_b = 15
+end
+let k = 0
+while k lt 15
+  if zero_b lt 0 & sb[k] gt 0 & sb[k+1] le 0
+    let zero_b = k + sb[k]/(sb[k] - sb[k+1])
+  end
+  let k = k + 1
+end
+let code_zero_min = min(zero_a, zero_b)
+let code_zero_max = max(zero_a, zero_b)
+let threshold_mid_mv = max(abs(tha[0]), abs(thb[0]))
+let steps_a = tha[0,14] - tha[1,15]
+let steps_b = thb[0,14] - thb[1,15]
+let step_min_mv = min(vecmin(steps_a), vecmin(steps_b))
+let step_max_mv = max(vecmax(steps_a), vecmax(steps_b))
+let ton_error_min_ns = min(vecmin(ona), vecmin(onb))
+let driver_delay_ns = max(vecmax(drva), vecmax(drvb))
+echo "code_zero_min = $&code_zero_min"
+echo "code_zero_max = $&code_zero_max"
+echo "threshold_mid_mv = $&threshold_mid_mv"
+echo "step_min_mv = $&step_min_mv"
+echo "step_max_mv = $&step_max_mv"
+echo "ton_error_min_ns = $&ton_error_min_ns"
+echo "driver_delay_ns = $&driver_delay_ns"
+print tha thb
+wrdata cmp_dbg.txt v(vina) v(vinb) v(rail) v(xpa.gate) v(xpb.gate) v(kk)
+.endc
+.end

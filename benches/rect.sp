@@ -1,0 +1,152 @@
+kaolect rect: whole circuit with the start-up search, from field onset to steady state
+
+.include ip/kaolect.spice
+.include benches/cal_logic.inc
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param tstop=16u twin=3u tservo=8u
+.param emf_start={0.9*0.0936*vpk}
+.csparam vpk_target={vpk}
+.csparam rload_value={rload}
+.csparam tstop_value={tstop}
+.csparam twin_value={twin}
+.csparam emf_start_value={emf_start}
+
+* receiving coil: 2.7 uH, Q of 20, tuned by cap_cmim together with the pins
+bemf emf_p emf_n v=({emf_start} + v(trim))*sin(2*pi*13.56e6*time)
+lcoil emf_p coil 2.7u
+rcoil coil tank_p 11.5
+rfloat emf_n 0 1g
+xct tank_p emf_n cap_cmim w=181u l=181u
+vip tank_p vinp 0
+vin emf_n vinn 0
+
+* field level: the emf holds its start value through start-up and the search,
+* then a slow servo raises it until the input peak sits at vpk; the peak
+* detector droops 0.74% between peaks, which the set point allows for
+bpeak 0 peak i=1m*max(abs(v(vinp) - v(vinn)) - v(peak), 0)
+cpeak peak 0 1p
+rpeak peak 0 5meg
+bservo 0 trim i=1e-7*(time > {tservo})*({0.9963*vpk} - v(peak))
+ctrim trim 0 1p
+
+* rail: 200 pF of cap_cmim and the load; vdd meets vout at the switch sources
+xdut vinp vinn out_pin vdd_pin 0 vlogic clk rst_n reversed
++ code_a3 code_a2 code_a1 code_a0 code_b3 code_b2 code_b1 code_b0 side sample_en kaolect
+vso out_pin rail 0
+vsd rail vdd_pin 0
+xcrail rail 0 cap_cmim w=365u l=365u
+rl rail 0 {rload}
+
+* start-up search logic
+xcal vlogic 0 clk rst_n reversed code_a3 code_a2 code_a1 code_a0
++ code_b3 code_b2 code_b1 code_b0 side sample_en done cal_logic
+
+.save v(vinp) v(vinn) v(rail) v(trim) v(peak) v(vlogic) v(done) v(rst_n) v(xdut.xref.nres)
++ i(vip) i(vin) i(vso) i(vsd) v(xdut.xpa.gate) v(xdut.xpb.gate)
+.tran 0.1n {tstop} 0 0.5n uic
+
+.control
+set xtrtol=7
+rusage cputime
+let t2 = tstop_value
+let t1 = tstop_value - twin_value
+run
+let vd = v(vinp) - v(vinn)
+let pk_hi = -1
+let pk_lo = 1
+meas tran pk_hi max vd from=$&t1 to=$&t2
+meas tran pk_lo min vd from=$&t1 to=$&t2
+let pk = (pk_hi - pk_lo)/2
+if pk_hi le 0 | pk_lo ge 0
+  echo "rect: no input peak in the window"
+  quit 1
+end
+if abs(pk/vpk_target - 1) gt 0.01
+  echo "rect: input peak $&pk is not within 1% of vpk"
+  quit 1
+end
+meas tran trim_end find v(trim) at=$&t2
+if trim_end lt 0
+  echo "rect: the steady emf is below the start-up emf"
+  quit 1
+end
+let emf_now = emf_start_value + trim_end
+
+* start-up figures, from field onset at zero
+let t_done = -1
+meas tran t_done when v(done)=0.6 rise=1
+if t_done lt 0
+  echo "rect: the start-up search never finished (done stayed low)"
+  quit 1
+end
+let t_rail = -1
+meas tran t_rail when v(rail)=1.6 cross=last
+meas tran rail_end find v(rail) at=$&t2
+if t_rail lt 0 | rail_end lt 1.6
+  echo "rect: the rail never settled above 1.6 V"
+  quit 1
+end
+let t_ready_us = 1e6*max(t_done, t_rail)
+meas tran nres_final avg v(xdut.xref.nres) from=$&t1 to=$&t2
+let ref_lo = 0.9*nres_final
+let ref_hi = 1.1*nres_final
+let t_ref_lo = -1
+let t_ref_hi = 0
+meas tran t_ref_lo when v(xdut.xref.nres)=$&ref_lo cross=last
+meas tran t_ref_hi when v(xdut.xref.nres)=$&ref_hi cross=last
+if t_ref_lo lt 0
+  echo "rect: the reference never came within 10% of its final value"
+  quit 1
+end
+let t_ref_us = 1e6*max(t_ref_lo, t_ref_hi)
+let t_vlogic = -1
+let t_release = -1
+meas tran t_vlogic when v(vlogic)=1.08 rise=1
+meas tran t_release when v(rst_n)=0.6 rise=1
+if t_vlogic lt 0 | t_release lt 0
+  echo "rect: vlogic or the reset release never appeared"
+  quit 1
+end
+
+* reset must be held while vlogic is already in range
+let reset_hold_ns = 1e9*(t_release - t_vlogic)
+meas tran vlogic_hold_min min v(vlogic) from=$&t_vlogic to=$&t_release
+if vlogic_hold_min lt 1.08
+  let reset_hold_ns = 0
+end
+meas tran vrail_search_min_v min v(rail) from=$&t_release to=$&t_done
+meas tran vlogic_search_min_v min v(vlogic) from=$&t_release to=$&t_done
+echo "t_ready_us = $&t_ready_us"
+echo "t_ref_us = $&t_ref_us"
+echo "reset_hold_ns = $&reset_hold_ns"
+echo "vrail_search_min_v = $&vrail_search_min_v"
+echo "vlogic_search_min_v = $&vlogic_search_min_v"
+echo "emf_v = $&emf_now"
+echo "emf_start_v = $&emf_start_value"
+
+* steady-state waveforms for rect_post.py
+set runplot = $curplot
+let k = floor(length(time) - mean(time ge t1)*length(time))
+let last = length(time) - 1
+setplot new
+let time = {$runplot}.time[{$runplot}.k,{$runplot}.last]
+let vinp = {$runplot}.v(vinp)[{$runplot}.k,{$runplot}.last]
+let vinn = {$runplot}.v(vinn)[{$runplot}.k,{$runplot}.last]
+let vrail = {$runplot}.v(rail)[{$runplot}.k,{$runplot}.last]
+let iinp = {$runplot}.i(vip)[{$runplot}.k,{$runplot}.last]
+let iinn = {$runplot}.i(vin)[{$runplot}.k,{$runplot}.last]
+let iout = {$runplot}.i(vso)[{$runplot}.k,{$runplot}.last]
+let ivdd = {$runplot}.i(vsd)[{$runplot}.k,{$runplot}.last]
+let gate_a = {$runplot}.v(xdut.xpa.gate)[{$runplot}.k,{$runplot}.last]
+let gate_b = {$runplot}.v(xdut.xpb.gate)[{$runplot}.k,{$runplot}.last]
+setscale time
+set wr_singlescale
+set wr_vecnames
+wrdata rect_wave.txt vinp vinn vrail iinp iinn iout ivdd gate_a gate_b
+echo "rload = $&rload_value" > rect_params.txt
+echo "crail = 2e-10" >> rect_params.txt
+echo "vpk = $&vpk_target" >> rect_params.txt
+rusage cputime
+.endc
+.end

@@ -1,0 +1,305 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+BENCHES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches")
+sys.path.insert(0, BENCHES)
+
+from rectmeasure import MeasureError, Record, charges, measure, measure_folder  # noqa: E402
+
+PERIOD = 1 / 13.56e6
+OMEGA = 2 * np.pi / PERIOD
+DELAY = 0.3 * PERIOD
+NS = 1e-9
+RLOAD = 18e3
+CRAIL = 200e-12
+EDGE = 0.4 * NS
+
+# switch and pulse per half-cycle, in ns from its start: the gate closes at
+# close, iout dips for 2 ns, rises to a 1 ns flat top centred on peak, falls
+# through zero at zero and goes on falling until the gate opens at open
+SWITCH = dict(close=12.0, peak=18.0, zero=24.0, open=25.0, height=8e-3, dip=0.0, extra=(), extra_cycle=None,
+              gate_open=None)
+
+
+def switch(**changes):
+    return {**SWITCH, **changes}
+
+
+def time_grid(cycles, seed):
+    rng = np.random.default_rng(seed)
+    length = DELAY + (cycles + 0.2) * PERIOD
+    t = np.r_[0, np.cumsum(rng.uniform(0.01 * NS, 0.05 * NS, int(length / (0.01 * NS))))]
+    return t[t <= length]
+
+
+def ramp(t, centre):
+    return np.clip(0.5 + (t - centre) / EDGE, 0, 1)
+
+
+def current_at_open(side):
+    return side["height"] * (side["zero"] - side["open"]) / (side["zero"] - side["peak"] - 0.5)
+
+
+def build(cycles=5, side_a=SWITCH, side_b=SWITCH, vpk=(2.2, 2.2), rail=(2.0, 2.0), iin=0.5e-3, dc=0.0,
+          capacitive=0.0, seed=1):
+    t = time_grid(cycles, seed)
+    phase = OMEGA * (t - DELAY)
+    sine = np.sin(phase)
+    vd = vpk[0] * np.maximum(sine, 0) + vpk[1] * np.minimum(sine, 0)
+    vrail = rail[0] + (rail[1] - rail[0]) * (t - DELAY) / (cycles * PERIOD)
+
+    on = {"a": np.zeros_like(t), "b": np.zeros_like(t)}
+    iout = np.zeros_like(t)
+    quiet = np.ones_like(t, dtype=bool)
+    for cycle in range(-1, cycles + 1):
+        for name, side, offset in (("a", side_a, 0), ("b", side_b, PERIOD / 2)):
+            start = DELAY + cycle * PERIOD + offset
+            intervals = [(side["close"], side["gate_open"] or side["open"])]
+            if side["extra_cycle"] in (None, cycle):
+                intervals += list(side["extra"])
+            for close, open_ in intervals:
+                on[name] += ramp(t, start + close * NS) - ramp(t, start + open_ * NS)
+                quiet &= (t < start + (close - 0.5) * NS) | (t > start + (open_ + 0.8) * NS)
+            knots = np.array([0, 1, 2, side["peak"] - side["close"] - 0.5, side["peak"] - side["close"] + 0.5,
+                              side["open"] - side["close"], side["open"] - side["close"] + 0.3])
+            values = [0, -side["dip"], 0, side["height"], side["height"], current_at_open(side), 0]
+            iout += np.interp(t, start + (side["close"] + knots) * NS, values, left=0, right=0)
+
+    return {
+        "time": t,
+        "vinp": 1 + vd / 2,
+        "vinn": 1 - vd / 2,
+        "vrail": vrail,
+        "iinp": iin * sine,
+        "iinn": -iin * sine,
+        "iout": iout + dc + capacitive * np.cos(phase) * quiet,
+        "ivdd": 12e-6 + 5e-6 * np.sin(3 * phase),
+        "gate_a": vrail * (1 - on["a"]),
+        "gate_b": vrail * (1 - on["b"]),
+    }
+
+
+def forward_charge(side):
+    return 0.5 * side["height"] * (side["zero"] - side["close"] - 2 + 1) * NS
+
+
+def tail_charge(side):
+    return 0.5 * -current_at_open(side) * (side["open"] - side["zero"]) * NS
+
+
+def write(folder, wave, params="rload = 18000\ncrail = 2e-10\nvpk = 2.2\n"):
+    # as wrdata prints them, with the columns in another order and one more
+    names = ["gate_b", "time", "iout", "vinp", "vinn", "vlogic", "vrail", "iinp", "iinn", "ivdd", "gate_a"]
+    wave = {**wave, "vlogic": np.full_like(wave["time"], 1.2)}
+    np.savetxt(folder / "rect_wave.txt", np.column_stack([wave[name] for name in names]), fmt="% .8e",
+               header=" " + "  ".join(names), comments="")
+    (folder / "rect_params.txt").write_text(params)
+    return folder
+
+
+# power, rail and input
+
+
+@pytest.mark.parametrize("rail", [(2.0, 2.1), (2.1, 2.0)])
+def test_pce_counts_the_rail_capacitor(rail):
+    figures = measure(build(rail=rail), RLOAD, CRAIL)
+    duration = 5 * PERIOD
+    load = (rail[0] ** 2 + rail[0] * rail[1] + rail[1] ** 2) / 3 / RLOAD
+    stored = CRAIL * (rail[1] ** 2 - rail[0] ** 2) / (2 * duration)
+    power_in = 0.5e-3 * 2.2 / 2
+    assert figures["pce_pct"] == pytest.approx(100 * (load + stored) / power_in, rel=1e-4)
+    assert figures["vrail_v"] == pytest.approx(2.05, rel=1e-5)
+
+
+def test_input_peak_is_the_mean_of_both_polarities():
+    assert measure(build(vpk=(2.4, 2.0)), RLOAD, CRAIL)["vin_pk_v"] == pytest.approx(2.2, rel=1e-4)
+
+
+def test_overhead_current_and_cycles():
+    figures = measure(build(cycles=7), RLOAD, CRAIL)
+    assert figures["i_overhead_ua"] == pytest.approx(12, rel=1e-4)
+    assert figures["cycles"] == 7
+
+
+def test_ripple_at_the_zero_crossing_does_not_split_cycles():
+    clean = measure(build(), RLOAD, CRAIL)
+    wave = build()
+    wave["vinp"] = wave["vinp"] + 0.05 * np.sin(2 * np.pi * wave["time"] / NS)
+    figures = measure(wave, RLOAD, CRAIL)
+    assert figures["cycles"] == 5
+    assert figures["pce_pct"] == pytest.approx(clean["pce_pct"], rel=1e-3)
+
+
+# charge
+
+
+@pytest.mark.parametrize("order", ["a worse", "b worse"])
+def test_reverse_charge_picks_the_worse_side_of_each_part(order):
+    # one side dips at turn-on, the other has the longer tail at turn-off
+    dipping = switch(dip=1e-3, open=24.5)
+    tailing = switch(dip=0.2e-3, open=25.5)
+    side_a, side_b = (tailing, dipping) if order == "a worse" else (dipping, tailing)
+    figures = measure(build(side_a=side_a, side_b=side_b), RLOAD, CRAIL)
+
+    forward = forward_charge(SWITCH)
+    on = 100 * max(dipping["dip"], tailing["dip"]) * NS / forward
+    off = 100 * max(tail_charge(dipping), tail_charge(tailing)) / forward
+    worse = 100 * (tailing["dip"] * NS + tail_charge(tailing)) / forward
+    assert figures["qrev_on_pct"] == pytest.approx(on, rel=2e-3)
+    assert figures["qrev_off_pct"] == pytest.approx(off, rel=2e-3)
+    assert figures["qrev_pct"] == pytest.approx(worse, rel=2e-3)
+
+
+@pytest.mark.parametrize("dc", [0.7e-3, -0.7e-3])
+def test_dc_offset_of_iout(dc):
+    side = switch(open=24.0)
+    wave = build(side_a=side, side_b=side, dc=dc)
+    record = Record(wave)
+    rise, fall = side["peak"] - 0.5 - side["close"] - 2, side["zero"] - side["peak"] - 0.5
+    height = side["height"]
+    if dc > 0:
+        forward = forward_charge(side) + dc * PERIOD / 2
+        reverse_on = reverse_off = 0
+    else:
+        level = -dc
+        forward = (height - level) * (2 + (1 - level / height) * (rise + fall)) / 2 * NS
+        reverse_on = (2 * level + 0.5 * level**2 / height * rise) * NS
+        reverse_off = 0.5 * level**2 / height * fall * NS
+    for parts in charges(record).values():
+        assert parts["forward"] == pytest.approx(5 * forward, rel=2e-3)
+        assert parts["reverse_on"] == pytest.approx(5 * reverse_on, rel=2e-3, abs=1e-16)
+        assert parts["reverse_off"] == pytest.approx(5 * reverse_off, rel=2e-3, abs=1e-16)
+    assert measure(wave, RLOAD, CRAIL)["i_between_ua"] == pytest.approx(1e6 * dc, rel=1e-3)
+
+
+def test_capacitive_current_while_off_is_not_reverse_charge():
+    side_a = switch(dip=1e-3, open=24.5)
+    side_b = switch(dip=0.2e-3, open=25.5)
+    result = charges(Record(build(side_a=side_a, side_b=side_b, capacitive=1e-3)))
+    for name, side in (("a", side_a), ("b", side_b)):
+        assert result[name]["reverse_on"] == pytest.approx(5 * side["dip"] * NS, rel=2e-3)
+        assert result[name]["reverse_off"] == pytest.approx(5 * tail_charge(side), rel=2e-3)
+
+
+# switch timing and pulse shape
+
+
+@pytest.mark.parametrize("errors", [{"a": 1.5, "b": -2.0}, {"a": -1.2, "b": 0.7}], ids=["b worse", "a worse"])
+def test_turn_off_error_early_and_late(errors):
+    sides = {name: switch(open=SWITCH["zero"] + error) for name, error in errors.items()}
+    figures = measure(build(side_a=sides["a"], side_b=sides["b"]), RLOAD, CRAIL)
+    assert figures["toff_error_a_ns"] == pytest.approx(errors["a"], abs=1e-3)
+    assert figures["toff_error_b_ns"] == pytest.approx(errors["b"], abs=1e-3)
+    assert figures["toff_error_ns"] == pytest.approx(max(errors.values(), key=abs), abs=1e-3)
+
+
+@pytest.mark.parametrize("extra_a, extra_b, most, fewest", [
+    ([(4, 5)], [(4, 5), (7, 8)], 3, 2),
+    ([(4, 5), (7, 8)], [(4, 5)], 3, 2),
+])
+def test_closures_per_half_cycle(extra_a, extra_b, most, fewest):
+    figures = measure(build(side_a=switch(extra=extra_a), side_b=switch(extra=extra_b)), RLOAD, CRAIL)
+    assert (figures["closures_max"], figures["closures_min"]) == (most, fewest)
+
+
+def test_one_extra_closure_in_one_half_cycle():
+    figures = measure(build(side_b=switch(extra=[(4, 5)], extra_cycle=2)), RLOAD, CRAIL)
+    assert (figures["closures_max"], figures["closures_min"]) == (2, 1)
+
+
+def test_reclosure_after_the_pulse_keeps_the_turn_off():
+    figures = measure(build(side_a=switch(extra=[(30, 31)])), RLOAD, CRAIL)
+    assert figures["toff_error_a_ns"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["closures_max"] == 2
+
+
+def test_pulse_width_and_peak():
+    side_a = switch(height=8e-3)
+    side_b = switch(height=4e-3, close=10.0, zero=26.0, open=26.5)
+    figures = measure(build(side_a=side_a, side_b=side_b), RLOAD, CRAIL)
+    widths = [0.9 * (side["zero"] - side["close"] - 2) + 0.1 for side in (side_a, side_b)]
+    assert figures["pulse_width_ns"] == pytest.approx(np.mean(widths), rel=1e-3)
+    assert figures["pulse_peak_ma"] == pytest.approx(6, rel=1e-6)
+
+
+# failures and the command
+
+
+def test_command_prints_every_figure(tmp_path):
+    write(tmp_path, build())
+    run = subprocess.run([sys.executable, os.path.join(BENCHES, "rect_post.py")], capture_output=True, text=True,
+                         env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert run.returncode == 0, run.stderr
+    names = [line.split(" = ")[0] for line in run.stdout.splitlines()]
+    assert names == ["pce_pct", "vrail_v", "vin_pk_v", "qrev_pct", "qrev_on_pct", "qrev_off_pct", "toff_error_ns",
+                     "toff_error_a_ns", "toff_error_b_ns", "i_overhead_ua", "closures_max", "closures_min",
+                     "pulse_width_ns", "pulse_peak_ma", "i_between_ua", "cycles"]
+    assert "cycles = 5" in run.stdout.splitlines()
+    figures = measure(build(), RLOAD, CRAIL)
+    assert float(run.stdout.splitlines()[0].split(" = ")[1]) == pytest.approx(figures["pce_pct"], abs=1e-4)
+
+
+def test_command_fails_without_figures(tmp_path):
+    write(tmp_path, build(cycles=2))
+    run = subprocess.run([sys.executable, os.path.join(BENCHES, "rect_post.py")], capture_output=True, text=True,
+                         env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert "rect_wave.txt" in run.stderr and "2 whole cycles" in run.stderr
+
+
+def garble(folder, change):
+    path = folder / "rect_wave.txt"
+    lines = path.read_text().splitlines()
+    lines[200] = change(lines[200])
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda folder: (folder / "rect_wave.txt").unlink(), r"rect_wave.txt: cannot read"),
+    (lambda folder: (folder / "rect_params.txt").unlink(), r"rect_params.txt: cannot read"),
+    (lambda folder: (folder / "rect_params.txt").write_text("crail = 2e-10\n"), r"rect_params.txt: no rload"),
+    (lambda folder: (folder / "rect_params.txt").write_text("rload = 18k\ncrail = 2e-10\n"), r"18k is not a number"),
+    (lambda folder: (folder / "rect_wave.txt").write_text(""), r"rect_wave.txt: no data rows"),
+    (lambda folder: garble(folder, lambda line: line.replace("e", "x", 1)), r"rect_wave.txt line 201: not a number"),
+    (lambda folder: garble(folder, lambda line: "1.0 2.0"), r"rect_wave.txt line 201: 2 fields"),
+    (lambda folder: garble(folder, lambda line: " ".join(["nan"] + line.split()[1:])), r"NaN or infinite value"),
+], ids=["no wave", "no params", "no rload", "suffix", "empty", "text", "short row", "nan"])
+def test_damaged_input_fails(tmp_path, damage, message):
+    damage(write(tmp_path, build(cycles=3)))
+    with pytest.raises(MeasureError, match=message):
+        measure_folder(str(tmp_path))
+
+
+def test_run_folder_must_be_given():
+    with pytest.raises(MeasureError, match="SIGNOFF_DIR is not set"):
+        measure_folder("")
+
+
+def test_missing_column_fails(tmp_path):
+    write(tmp_path, build(cycles=3))
+    path = tmp_path / "rect_wave.txt"
+    path.write_text(path.read_text().replace("gate_b", "gate_x", 1))
+    with pytest.raises(MeasureError, match="missing column gate_b"):
+        measure_folder(str(tmp_path))
+
+
+@pytest.mark.parametrize("wave, message", [
+    (build(cycles=2), "2 whole cycles, at least 3 needed"),
+    (build(side_b=switch(height=0.0, open=24.0)), "side b has no forward charge"),
+    (build(side_a=switch(gate_open=17.0)), "side a half-cycle 1: switch current does not fall"),
+], ids=["two cycles", "no forward charge", "rising at turn-off"])
+def test_measurement_that_cannot_run_fails(wave, message):
+    with pytest.raises(MeasureError, match=message):
+        measure(wave, RLOAD, CRAIL)
+
+
+def test_switch_that_never_opens_fails():
+    wave = build()
+    wave["gate_a"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasureError, match="side a half-cycle 1: no switch turn-off"):
+        measure(wave, RLOAD, CRAIL)
