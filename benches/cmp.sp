@@ -62,7 +62,9 @@ let dva = v(vina) - v(rail)
 let dvb = v(vinb) - v(rail)
 
 * per code and path: sign of the switch node just after turn-off (positive:
-* forward current was left), the decision threshold and the turn-on error
+* forward current was left), the decision threshold and the turn-on error;
+* the decision is the last fall of c before turn-off, because an early code can
+* trip c inside the blanking time right after closure
 let sa = vector(16)
 let sb = vector(16)
 let tha = vector(16)
@@ -71,6 +73,8 @@ let ona = vector(16)
 let onb = vector(16)
 let drva = vector(16)
 let drvb = vector(16)
+let blanka = vector(16)
+let blankb = vector(16)
 let k = 0
 while k lt 16
   let w1 = t_sweep + k*period
@@ -80,7 +84,7 @@ while k lt 16
     let t_on = -1
     let t_up = -1
     meas tran t_off when v(xpa.gate)=$&half rise=1 from=$&w1 to=$&w2
-    meas tran t_dec when v(xpa.c)=$&half fall=1 from=$&w1 to=$&w2
+    meas tran t_dec when v(xpa.c)=$&half fall=last from=$&w1 to=$&t_off
     meas tran t_on when v(xpa.gate)=$&half fall=1 from=$&w1 to=$&w2
     meas tran t_up when dva=0 rise=1 from=$&w1 to=$&w2
     if t_off lt 0 | t_dec lt 0 | t_on lt 0 | t_up lt 0
@@ -94,12 +98,16 @@ while k lt 16
     let tha[k] = 1000*th_k
     let ona[k] = 1e9*(t_on - t_up)
     let drva[k] = 1e9*(t_off - t_dec)
+    let blanka[k] = 0
+    if t_dec - t_on lt 1.5e-9
+      let blanka[k] = 1
+    end
     let t_off = -1
     let t_dec = -1
     let t_on = -1
     let t_up = -1
     meas tran t_off when v(xpb.gate)=$&half rise=1 from=$&w1 to=$&w2
-    meas tran t_dec when v(xpb.c)=$&half fall=1 from=$&w1 to=$&w2
+    meas tran t_dec when v(xpb.c)=$&half fall=last from=$&w1 to=$&t_off
     meas tran t_on when v(xpb.gate)=$&half fall=1 from=$&w1 to=$&w2
     meas tran t_up when dvb=0 rise=1 from=$&w1 to=$&w2
     if t_off lt 0 | t_dec lt 0 | t_on lt 0 | t_up lt 0
@@ -113,6 +121,10 @@ while k lt 16
     let thb[k] = 1000*th_k
     let onb[k] = 1e9*(t_on - t_up)
     let drvb[k] = 1e9*(t_off - t_dec)
+    let blankb[k] = 0
+    if t_dec - t_on lt 1.5e-9
+      let blankb[k] = 1
+    end
   let k = k + 1
 end
 
@@ -148,12 +160,48 @@ end
 let code_zero_min = min(zero_a, zero_b)
 let code_zero_max = max(zero_a, zero_b)
 let threshold_mid_mv = max(abs(tha[0]), abs(thb[0]))
-let steps_a = tha[0,14] - tha[1,15]
-let steps_b = thb[0,14] - thb[1,15]
-let step_min_mv = min(vecmin(steps_a), vecmin(steps_b))
-let step_max_mv = max(vecmax(steps_a), vecmax(steps_b))
+
+* a code whose decision falls inside the blanking time opens the switch at
+* the end of it, so its threshold is not the dac's; such a switch also leaves
+* its charge in the tank and enlarges the humps of the next cycle, so a code
+* counts only if neither switch was blanked in its cycle or the one before
+let blanked_codes = 0
+let counted = vector(16)
+let k = 0
+while k lt 16
+  let blanked_codes = blanked_codes + blanka[k] + blankb[k]
+  let counted[k] = 1
+  if (blanka[k] gt 0) | (blankb[k] gt 0)
+    let counted[k] = 0
+  end
+  if k gt 0
+    if (blanka[k-1] gt 0) | (blankb[k-1] gt 0)
+      let counted[k] = 0
+    end
+  end
+  let k = k + 1
+end
+let step_min_mv = 1e6
+let step_max_mv = -1e6
+let driver_delay_ns = -1
+let k = 0
+while k lt 16
+  if counted[k] gt 0
+    let driver_delay_ns = max(driver_delay_ns, max(drva[k], drvb[k]))
+  end
+  if k lt 15
+    if (counted[k] gt 0) & (counted[k+1] gt 0)
+      let step_min_mv = min(step_min_mv, min(tha[k] - tha[k+1], thb[k] - thb[k+1]))
+      let step_max_mv = max(step_max_mv, max(tha[k] - tha[k+1], thb[k] - thb[k+1]))
+    end
+  end
+  let k = k + 1
+end
+if step_max_mv lt -1e5 | driver_delay_ns lt 0
+  echo "cmp: fewer than two adjacent codes decide outside the blanking time"
+  quit 1
+end
 let ton_error_min_ns = min(vecmin(ona), vecmin(onb))
-let driver_delay_ns = max(vecmax(drva), vecmax(drvb))
 echo "code_zero_min = $&code_zero_min"
 echo "code_zero_max = $&code_zero_max"
 echo "threshold_mid_mv = $&threshold_mid_mv"
@@ -161,7 +209,7 @@ echo "step_min_mv = $&step_min_mv"
 echo "step_max_mv = $&step_max_mv"
 echo "ton_error_min_ns = $&ton_error_min_ns"
 echo "driver_delay_ns = $&driver_delay_ns"
+echo "blanked_codes = $&blanked_codes"
 print tha thb
-wrdata cmp_dbg.txt v(vina) v(vinb) v(rail) v(xpa.gate) v(xpb.gate) v(kk)
 .endc
 .end

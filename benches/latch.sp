@@ -33,7 +33,7 @@ xdut vdd 0 vina vinb toff_a toff_b side sample_en ibias reversed latch
 * next stage, the level shifter to vlogic
 vlogic vlogic_source 0 1.2
 rlogic vlogic_source vlogic 10
-xshift vlogic 0 reversed reversed_logic shift_down
+xshift vlogic 0 reversed reversed_logic 0 shift_down
 
 .csparam rail_level = {vdd}
 

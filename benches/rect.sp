@@ -32,7 +32,7 @@ ctrim trim 0 1p
 
 * rail: 200 pF of cap_cmim and the load; vdd meets vout at the switch sources
 xdut vinp vinn out_pin vdd_pin 0 vlogic clk rst_n reversed
-+ code_a3 code_a2 code_a1 code_a0 code_b3 code_b2 code_b1 code_b0 side sample_en kaolect
++ code_a3 code_a2 code_a1 code_a0 code_b3 code_b2 code_b1 code_b0 side sample_en done kaolect
 vso out_pin rail 0
 vsd rail vdd_pin 0
 xcrail rail 0 cap_cmim w=365u l=365u
@@ -48,7 +48,6 @@ xcal vlogic 0 clk rst_n reversed code_a3 code_a2 code_a1 code_a0
 
 .control
 set xtrtol=7
-rusage cputime
 let t2 = tstop_value
 let t1 = tstop_value - twin_value
 run
@@ -147,6 +146,6 @@ wrdata rect_wave.txt vinp vinn vrail iinp iinn iout ivdd gate_a gate_b
 echo "rload = $&rload_value" > rect_params.txt
 echo "crail = 2e-10" >> rect_params.txt
 echo "vpk = $&vpk_target" >> rect_params.txt
-rusage cputime
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -17,6 +17,8 @@ def read_wave(path):
             lines = [(number, line.split()) for number, line in enumerate(stream, 1) if line.strip()]
     except OSError as error:
         raise MeasureError(f"{path}: cannot read ({error.strerror})")
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: not a text file")
     if len(lines) < 2:
         raise MeasureError(f"{path}: no data rows")
 
@@ -58,12 +60,14 @@ def read_params(path):
                     raise MeasureError(f"{path} line {number}: {name} = {value} is not a number")
     except OSError as error:
         raise MeasureError(f"{path}: cannot read ({error.strerror})")
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: not a text file")
 
-    for name in ("rload", "crail"):
+    for name in ("rload", "crail", "vpk"):
         if name not in params:
             raise MeasureError(f"{path}: no {name}")
-    if not params["rload"] > 0 or not params["crail"] >= 0:
-        raise MeasureError(f"{path}: rload must be positive and crail not negative")
+    if not params["rload"] > 0 or not params["crail"] >= 0 or not params["vpk"] > 0:
+        raise MeasureError(f"{path}: rload and vpk must be positive and crail not negative")
     return params
 
 
@@ -316,9 +320,14 @@ def measure_folder(folder):
     wave_path = os.path.join(folder, "rect_wave.txt")
     wave = read_wave(wave_path)
     try:
-        return measure(wave, params["rload"], params["crail"])
+        figures = measure(wave, params["rload"], params["crail"])
     except MeasureError as error:
         raise MeasureError(f"{wave_path}: {error}")
+
+    # the figures belong to the operating point only if the input peak is there
+    if abs(figures["vin_pk_v"] / params["vpk"] - 1) > 0.01:
+        raise MeasureError(f"{wave_path}: input peak {figures['vin_pk_v']:.4f} V is not within 1% of vpk {params['vpk']:.4f} V")
+    return figures
 
 
 def format_figure(value):

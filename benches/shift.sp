@@ -29,12 +29,19 @@ xload_outb_low outb_low 0 cap_cmim w=3.2u l=3.2u
 * slicer: the coil node, 0 v for half a cycle and a 2.3 v sine hump for the other
 bcoil coil_src 0 v = max(0, 2.3 * sin(2 * pi * 13.56e6 * time))
 rcoil coil_src coil 100
-xslicer slicer_supply 0 coil clk shift_down
+xslicer slicer_supply 0 coil clk 0 shift_down
 xclk_load clk_n clk vlogic 0 sg13g2_inv_1
+
+* stopped slicer: off from 2 us, as once the search is done
+vmeas_stopped vlogic stopped_supply 0
+voff off_src 0 pwl(0 0 2u 0 2.002u 1.08)
+roff off_src off 1k
+xstopped stopped_supply 0 coil clk_stopped off shift_down
+xstopped_load clk_stopped_n clk_stopped vlogic 0 sg13g2_inv_1
 
 .control
 save v(data_buf) v(out_high) v(outb_high) v(out_low) v(outb_low) v(por_high) v(por_low)
-+ v(clk) v(coil) i(vmeas_high) i(vmeas_low) i(vmeas_slicer) v(vlogic)
++ v(clk) v(coil) i(vmeas_high) i(vmeas_low) i(vmeas_slicer) v(vlogic) v(clk_stopped) i(vmeas_stopped)
 tran 0.2n 5u
 
 * sentinels: a failed measure leaves them below zero
@@ -180,11 +187,30 @@ end
 let slicer_duty_pct = (slice_fall - slice_rise) / (slicer_period_ns * 1e-9) * 100
 let slicer_current_na = slicer_i * 1e9
 
+* stopped slicer: runs before off, then holds its output low
+let stopped_before = -1
+let stopped_high = -1
+let stopped_i = -1
+meas tran stopped_before max v(clk_stopped) from=1u to=1.9u
+meas tran stopped_high max v(clk_stopped) from=2.1u to=5u
+meas tran stopped_i avg i(vmeas_stopped) from=2.5u to=5u
+if stopped_before < 0 | stopped_high < 0 | stopped_i < -1e-6
+  echo "shift: the stopped slicer was not measured"
+  quit 1
+end
+let slicer_stops = 0
+if stopped_before > 0.8 & stopped_high < 0.1
+  let slicer_stops = 1
+end
+let slicer_stopped_na = stopped_i * 1e9
+
 echo "flip_ok = $&flip_ok"
 echo "shift_delay_ns = $&shift_delay_ns"
 echo "shift_static_na = $&shift_static_na"
 echo "slicer_duty_pct = $&slicer_duty_pct"
 echo "slicer_current_na = $&slicer_current_na"
+echo "slicer_stops = $&slicer_stops"
+echo "slicer_stopped_na = $&slicer_stopped_na"
 .endc
 
 .end

@@ -52,8 +52,8 @@ Findings of the first review
      - A trim step of 1 ns spans 28 to 43 mV, so only two or three of the
        sixteen codes act.
      - blocking
-     - A step of about 10 mV; the power-on code is code 0, the earliest
-       turn-off.
+     - A step of about 7 mV (6.0 to 8.4 mV at tt in the ``cmp`` run); the
+       power-on code is code 0, the earliest turn-off.
      - ``cmp`` prints the threshold at all 16 codes, step_min_mv (project row
        dac_monotone) and step_max_mv; locked rows trim_range_low and
        trim_range_high.
@@ -96,7 +96,8 @@ Findings of the first review
      - The CI estimate left out the model and supply benches.
      - minor
      - Budget recounted.
-     - ``rect`` prints its own CPU time (cpu_s); CI log.
+     - ``rect`` prints its own CPU time (cpu_s, printed); the excess over
+       15 minutes is on the pending list.
 
 Cases of the second review
 --------------------------
@@ -126,7 +127,10 @@ Cases of the second review
        open for the rest of the half-cycle.
      - serious
      - The turn-off decision is blanked for about 2 ns after closure
-       (minimum on-time).
-     - ``rect`` prints pulse_width_ns and closures; the model with turn-on
-       error and the blanking, and the worst ``cmp`` draw in the whole
-       circuit, are not built yet (pending).
+       (minimum on-time). At tt the four earliest codes of path a decide
+       inside the blanking time in the ``cmp`` run, so the case is real at
+       the power-on code.
+     - ``cmp`` prints blanked_codes and leaves those codes out of its step
+       and delay figures; ``rect`` prints pulse_width_ns and closures; the
+       model with turn-on error and the blanking, and the worst ``cmp``
+       draw in the whole circuit, are not built yet (pending).

@@ -34,9 +34,25 @@ xmp_vgs vgs vbp vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.6
 xmn_vgs vgs vgs vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit, 50 na after the divider takes its share
 xr_upper vgs tap vss rhigh w=0.5u l=29u b=19 ; 1.92 mohm, only the ratio matters
 xr_lower tap vss vss rhigh w=0.5u l=75u b=19 ; 4.90 mohm, 76 na
-xmp_vref vref vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; two units, 250 na
-xr_vref vref tap vss rppd w=0.5u l=43.5u b=39 ; 898 kohm, ptat part
+xmp_vref vref_raw vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; two units, 250 na
+xr_vref vref_raw tap vss rppd w=0.5u l=43.5u b=39 ; 898 kohm, ptat part
 xmn_sink tap vbn vss vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; two units, takes back the xr_vref current so the divider ratio holds
+
+* vref hold
+* vref is held at vss until ready rises, because the start-up leg drives vref_raw to about 1.4 v
+* and the regulator's pass device cannot pull vlogic back down. vref is switched rather than
+* shorted, since a short would load the tap, pull vgs down and turn the start-up leg on again.
+* after release xc_filter charges through the 2.5 mohm at vref_raw, so vref rises once.
+xmn_pass vref_raw ready vref vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, carries no dc current
+xmn_hold vref idle vss vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; only discharges xc_filter, long for low leakage once off
+xc_filter vref vss cap_cmim w=10u l=10u ; 150 ff, about 0.4 us with vref_raw, slower than the current settles
+
+* rail ramp compensation
+* a rising rail drags vbp through about 45 ff of overlap and junction capacitance to fixed nodes,
+* which raises the reference current by 5% on a 0.27 v/us ramp. xc_comp feeds the same current
+* into nres and cancels it. xr_comp keeps the 27 mhz rail ripple out of nres.
+xc_comp vdd inject cap_cmim w=5u l=5u ; about 40 ff, 55 ff already overcompensates a falling rail at ss corners
+xr_comp inject nres vss rhigh w=0.5u l=30u b=9 ; 1 mohm, corner near 3 mhz
 
 * outputs, 250 na each
 xmp_a ibias_a vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; two units, no cascode at a 1.45 v rail
@@ -54,6 +70,8 @@ xcw_ibias_l ibias_l vss cparasitic c=4f
 xcw_ibias_p ibias_p vss cparasitic c=4f
 xcw_ibias_s ibias_s vss cparasitic c=4f
 xcw_vref vref vss cparasitic c=4f
+xcw_vref_raw vref_raw vss cparasitic c=4f
+xcw_inject inject vss cparasitic c=2f
 xcw_ready ready vss cparasitic c=4f
 
 .ends bias_ref

@@ -1,6 +1,6 @@
 * kaolect top level: active rectifier with start-up trim, logic outside
 .subckt kaolect vinp vinn vout vdd vss vlogic clk rst_n reversed
-+ code_a3 code_a2 code_a1 code_a0 code_b3 code_b2 code_b1 code_b0 side sample_en
++ code_a3 code_a2 code_a1 code_a0 code_b3 code_b2 code_b1 code_b0 side sample_en done
 
 * power stage
 xn vinp vinn vss rect_nmos
@@ -28,10 +28,10 @@ xub0 vdd vlogic vss code_b0 cb0 cb0b por_n shift_up
 xus vdd vlogic vss side side_h side_hb por_n shift_up
 xue vdd vlogic vss sample_en sample_en_h sample_en_hb por_n shift_up
 
-* rail to logic
-xdr vlogic vss reversed_h reversed shift_down
-xdp vlogic vss por_n rst_n shift_down
-xdc vlogic vss vinp clk shift_down
+* rail to logic; the clock slicer stops once the search is done
+xdr vlogic vss reversed_h reversed vss shift_down
+xdp vlogic vss por_n rst_n vss shift_down
+xdc vlogic vss vinp clk done shift_down
 
 * estimated wire loads
 xcw_toff_a toff_a vss cparasitic c=8f

@@ -75,6 +75,11 @@ xcw_toff_b toff_b vss cparasitic c=4f
 xcw_side side vss cparasitic c=2f
 xcw_sample_en sample_en vss cparasitic c=2f
 xcw_clk clk vss cparasitic c=2f
+xcw_timer_n timer_n vss cparasitic c=2f
+xcw_starve starve vss cparasitic c=1f
+xcw_expired expired vss cparasitic c=2f
+xcw_vsel vsel vss cparasitic c=2f
+xcw_vref vref vss cparasitic c=2f
 xcw_reversed reversed vss cparasitic c=4f
 .ends latch
 

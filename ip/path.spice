@@ -35,8 +35,8 @@ xmp3 out2 ng vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68
 * switch is on, so the turn-on threshold is the bare pair; a clear code bit
 * adds its units and opens the switch earlier
 * a fixed part stands for the comparator and driver delay
-xmuf nuf ng vdd vdd sg13_hv_pmos w=8u l=0.8u ng=2 as=2.04p ad=1.52p ps=10.7u pd=8.76u ; 8 units
-xmvf out2 onb nuf vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; on-state switch
+xmuf nuf ng vdd vdd sg13_hv_pmos w=24u l=0.8u ng=2 as=6.12p ad=4.56p ps=26.7u pd=24.76u ; 24 units, puts the zero-current code near mid-range at tt
+xmvf out2 onb nuf vdd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; on-state switch, scaled with its branch
 xmu3 nu3 ng vdd vdd sg13_hv_pmos w=8u l=0.8u ng=2 as=2.04p ad=1.52p ps=10.7u pd=8.76u ; 8 units
 xmd3 nv3 code3 nu3 vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; code switch, scaled with its branch
 xmv3 out2 onb nv3 vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; on-state switch
@@ -53,13 +53,16 @@ xmv0 out2 onb nv0 vdd sg13_hv_pmos w=0.3u l=0.4u as=0.1p ad=0.1p ps=1.28u pd=1.2
 * decision: c high while the switch should conduct
 xia c out2 vdd vss path_inv wn=1u wp=0.5u ; strong nmos, trips early on a rising out2
 
-* switch state: on = en & (c & (!lock | on) | on & !md); md rises 2 ns after
-* closure, so a turn-off decision inside that time is held off (minimum
-* on-time), and once it has risen the lockout is set
+* switch state: on = en & (c & (!lock & vhigh | on) | on & !md); md rises
+* 2 ns after closure, so a turn-off decision inside that time is held off
+* (minimum on-time), and once it has risen the lockout is set
+* a closure also needs vhigh, because c can still hold the last hump's
+* decision while the lockout re-arms on the falling input
 xx1 x1 c aon en vdd vss path_nand3 wn=1.5u wp=1u ; on the turn-off path, fan-out of three
 xx2 x2 on mdb en vdd vss path_nand3 wn=0.5u wp=0.5u ; holding term only
 xy on x1 x2 vdd vss path_nand2 wn=2u wp=2u ; drives xd1 and the state logic
-xan aon lock onb vdd vss path_nand2 wn=0.3u wp=0.3u ; minimum
+xlv held lockb vhigh vdd vss path_nand2 wn=0.3u wp=0.3u ; minimum
+xan aon held onb vdd vss path_nand2 wn=0.3u wp=0.3u ; minimum
 xmk1 mdx on vdd vss path_inv_slow ; blanking delay, about 2 ns
 xmk2 md mdx vdd vss path_inv wn=0.3u wp=0.6u ; minimum
 xmk3 mdb md vdd vss path_inv wn=0.3u wp=0.6u ; minimum

@@ -5,100 +5,13 @@ import sys
 import numpy as np
 import pytest
 
-BENCHES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches")
-sys.path.insert(0, BENCHES)
+TESTS = os.path.dirname(os.path.abspath(__file__))
+BENCHES = os.path.join(TESTS, "..", "benches")
+sys.path[:0] = [BENCHES, TESTS]
 
 from rectmeasure import MeasureError, Record, charges, measure, measure_folder  # noqa: E402
-
-PERIOD = 1 / 13.56e6
-OMEGA = 2 * np.pi / PERIOD
-DELAY = 0.3 * PERIOD
-NS = 1e-9
-RLOAD = 18e3
-CRAIL = 200e-12
-EDGE = 0.4 * NS
-
-# switch and pulse per half-cycle, in ns from its start: the gate closes at
-# close, iout dips for 2 ns, rises to a 1 ns flat top centred on peak, falls
-# through zero at zero and goes on falling until the gate opens at open
-SWITCH = dict(close=12.0, peak=18.0, zero=24.0, open=25.0, height=8e-3, dip=0.0, extra=(), extra_cycle=None,
-              gate_open=None)
-
-
-def switch(**changes):
-    return {**SWITCH, **changes}
-
-
-def time_grid(cycles, seed):
-    rng = np.random.default_rng(seed)
-    length = DELAY + (cycles + 0.2) * PERIOD
-    t = np.r_[0, np.cumsum(rng.uniform(0.01 * NS, 0.05 * NS, int(length / (0.01 * NS))))]
-    return t[t <= length]
-
-
-def ramp(t, centre):
-    return np.clip(0.5 + (t - centre) / EDGE, 0, 1)
-
-
-def current_at_open(side):
-    return side["height"] * (side["zero"] - side["open"]) / (side["zero"] - side["peak"] - 0.5)
-
-
-def build(cycles=5, side_a=SWITCH, side_b=SWITCH, vpk=(2.2, 2.2), rail=(2.0, 2.0), iin=0.5e-3, dc=0.0,
-          capacitive=0.0, seed=1):
-    t = time_grid(cycles, seed)
-    phase = OMEGA * (t - DELAY)
-    sine = np.sin(phase)
-    vd = vpk[0] * np.maximum(sine, 0) + vpk[1] * np.minimum(sine, 0)
-    vrail = rail[0] + (rail[1] - rail[0]) * (t - DELAY) / (cycles * PERIOD)
-
-    on = {"a": np.zeros_like(t), "b": np.zeros_like(t)}
-    iout = np.zeros_like(t)
-    quiet = np.ones_like(t, dtype=bool)
-    for cycle in range(-1, cycles + 1):
-        for name, side, offset in (("a", side_a, 0), ("b", side_b, PERIOD / 2)):
-            start = DELAY + cycle * PERIOD + offset
-            intervals = [(side["close"], side["gate_open"] or side["open"])]
-            if side["extra_cycle"] in (None, cycle):
-                intervals += list(side["extra"])
-            for close, open_ in intervals:
-                on[name] += ramp(t, start + close * NS) - ramp(t, start + open_ * NS)
-                quiet &= (t < start + (close - 0.5) * NS) | (t > start + (open_ + 0.8) * NS)
-            knots = np.array([0, 1, 2, side["peak"] - side["close"] - 0.5, side["peak"] - side["close"] + 0.5,
-                              side["open"] - side["close"], side["open"] - side["close"] + 0.3])
-            values = [0, -side["dip"], 0, side["height"], side["height"], current_at_open(side), 0]
-            iout += np.interp(t, start + (side["close"] + knots) * NS, values, left=0, right=0)
-
-    return {
-        "time": t,
-        "vinp": 1 + vd / 2,
-        "vinn": 1 - vd / 2,
-        "vrail": vrail,
-        "iinp": iin * sine,
-        "iinn": -iin * sine,
-        "iout": iout + dc + capacitive * np.cos(phase) * quiet,
-        "ivdd": 12e-6 + 5e-6 * np.sin(3 * phase),
-        "gate_a": vrail * (1 - on["a"]),
-        "gate_b": vrail * (1 - on["b"]),
-    }
-
-
-def forward_charge(side):
-    return 0.5 * side["height"] * (side["zero"] - side["close"] - 2 + 1) * NS
-
-
-def tail_charge(side):
-    return 0.5 * -current_at_open(side) * (side["open"] - side["zero"]) * NS
-
-
-def write(folder, wave, params="rload = 18000\ncrail = 2e-10\nvpk = 2.2\n"):
-    # as wrdata prints them, with the columns in another order and one more
-    names = ["gate_b", "time", "iout", "vinp", "vinn", "vlogic", "vrail", "iinp", "iinn", "ivdd", "gate_a"]
-    wave = {**wave, "vlogic": np.full_like(wave["time"], 1.2)}
-    np.savetxt(folder / "rect_wave.txt", np.column_stack([wave[name] for name in names]), fmt="% .8e",
-               header=" " + "  ".join(names), comments="")
-    (folder / "rect_params.txt").write_text(params)
-    return folder
+from rectwave import (CRAIL, NS, PERIOD, RLOAD, SWITCH, build, forward_charge, switch,  # noqa: E402
+                      tail_charge, write)
 
 
 # power, rail and input
@@ -268,7 +181,10 @@ def garble(folder, change):
     (lambda folder: garble(folder, lambda line: line.replace("e", "x", 1)), r"rect_wave.txt line 201: not a number"),
     (lambda folder: garble(folder, lambda line: "1.0 2.0"), r"rect_wave.txt line 201: 2 fields"),
     (lambda folder: garble(folder, lambda line: " ".join(["nan"] + line.split()[1:])), r"NaN or infinite value"),
-], ids=["no wave", "no params", "no rload", "suffix", "empty", "text", "short row", "nan"])
+    (lambda folder: (folder / "rect_params.txt").write_text("rload = 18000\ncrail = 2e-10\nvpk = 2.25\n"),
+     r"input peak 2.2000 V is not within 1% of vpk 2.2500 V"),
+    (lambda folder: (folder / "rect_wave.txt").write_bytes(b"time vinp\n\xff\xfe 1\n"), r"rect_wave.txt: not a text file"),
+], ids=["no wave", "no params", "no rload", "suffix", "empty", "text", "short row", "nan", "off vpk", "binary"])
 def test_damaged_input_fails(tmp_path, damage, message):
     damage(write(tmp_path, build(cycles=3)))
     with pytest.raises(MeasureError, match=message):

@@ -1,0 +1,70 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from rectwave import build, sparse_grid, switch, write  # noqa: E402
+
+CYCLES = 3
+
+# side a opens early with the larger error and the deeper dip, side b opens
+# late with the smaller error, a short tail and a second closure
+EARLY = switch(open=22.6, dip=1e-3)
+LATE = switch(open=24.6, dip=0.2e-3, extra=[(4, 5)])
+
+RUNS = {
+    "rect_clean": dict(side_a=EARLY, side_b=LATE, rail=(2.0, 2.1)),
+    "rect_swapped": dict(side_a=LATE, side_b=EARLY, rail=(2.0, 2.1)),
+    "rect_tail": dict(side_a=switch(open=24.7), side_b=switch(open=25.5), rail=(2.05, 2.0)),
+}
+
+PARAMS = "rload = 18000\ncrail = 2e-10\nvpk = 2.2\n"
+
+
+def make_run(folder, side_a, side_b, rail):
+    folder.mkdir(parents=True, exist_ok=True)
+    t = sparse_grid(CYCLES, side_a, side_b)
+    write(folder, build(CYCLES, side_a, side_b, rail=rail, t=t), PARAMS)
+
+
+def damage(source, folder, change_wave=None, params=PARAMS):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = (source / "rect_wave.txt").read_text().splitlines(keepends=True)
+    (folder / "rect_wave.txt").write_text("".join(change_wave(lines) if change_wave else lines))
+    if params is None:
+        (folder / "rect_params.txt").unlink(missing_ok=True)
+    else:
+        (folder / "rect_params.txt").write_text(params)
+
+
+# gate_b is the first column as written
+def drop_gate_b(lines):
+    return [" " + line.split(None, 1)[1] for line in lines]
+
+
+def text_line(lines):
+    row = lines[100].replace(lines[100].split()[1], "overflow", 1)
+    return lines[:100] + [row] + lines[101:]
+
+
+# cut mid-row, as a run killed while writing leaves the file
+def truncate(lines):
+    return lines[:200] + [lines[200][:60]]
+
+
+def main():
+    root = Path(sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__file__)))
+    for name, run in RUNS.items():
+        make_run(root / name, **run)
+
+    clean = root / "rect_clean"
+    damage(clean, root / "rect_missing_column", drop_gate_b)
+    damage(clean, root / "rect_text_line", text_line)
+    damage(clean, root / "rect_truncated", truncate)
+    damage(clean, root / "rect_no_params", params=None)
+    damage(clean, root / "rect_no_vpk", params="rload = 18000\ncrail = 2e-10\n")
+
+
+if __name__ == "__main__":
+    main()
