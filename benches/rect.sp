@@ -44,6 +44,7 @@ xcal vlogic 0 clk rst_n reversed code_a3 code_a2 code_a1 code_a0
 
 .save v(vinp) v(vinn) v(rail) v(trim) v(peak) v(vlogic) v(done) v(rst_n) v(xdut.xref.nres)
 + i(vip) i(vin) i(vso) i(vsd) v(xdut.xpa.gate) v(xdut.xpb.gate)
++ v(code_a3) v(code_a2) v(code_a1) v(code_a0) v(code_b3) v(code_b2) v(code_b1) v(code_b0)
 .tran 0.1n {tstop} 0 0.5n uic
 
 .control
@@ -65,7 +66,9 @@ if abs(pk/vpk_target - 1) gt 0.01
   echo "rect: input peak $&pk is not within 1% of vpk"
   quit 1
 end
-meas tran trim_end find v(trim) at=$&t2
+let t_end = t2 - 1e-9
+let trim_end = -1e3
+meas tran trim_end find v(trim) at=$&t_end
 if trim_end lt 0
   echo "rect: the steady emf is below the start-up emf"
   quit 1
@@ -80,8 +83,9 @@ if t_done lt 0
   quit 1
 end
 let t_rail = -1
+let rail_end = -1
 meas tran t_rail when v(rail)=1.6 cross=last
-meas tran rail_end find v(rail) at=$&t2
+meas tran rail_end find v(rail) at=$&t_end
 if t_rail lt 0 | rail_end lt 1.6
   echo "rect: the rail never settled above 1.6 V"
   quit 1
@@ -90,10 +94,17 @@ let t_ready_us = 1e6*max(t_done, t_rail)
 meas tran nres_final avg v(xdut.xref.nres) from=$&t1 to=$&t2
 let ref_lo = 0.9*nres_final
 let ref_hi = 1.1*nres_final
+
+* the last entry into the 10% band; the upper edge counts only if the
+* reference ever went above it
 let t_ref_lo = -1
 let t_ref_hi = 0
+let nres_max = -1
 meas tran t_ref_lo when v(xdut.xref.nres)=$&ref_lo cross=last
-meas tran t_ref_hi when v(xdut.xref.nres)=$&ref_hi cross=last
+meas tran nres_max max v(xdut.xref.nres) from=0 to=$&t2
+if nres_max gt ref_hi
+  meas tran t_ref_hi when v(xdut.xref.nres)=$&ref_hi cross=last
+end
 if t_ref_lo lt 0
   echo "rect: the reference never came within 10% of its final value"
   quit 1
@@ -108,14 +119,39 @@ if t_vlogic lt 0 | t_release lt 0
   quit 1
 end
 
-* reset must be held while vlogic is already in range
-let reset_hold_ns = 1e9*(t_release - t_vlogic)
-meas tran vlogic_hold_min min v(vlogic) from=$&t_vlogic to=$&t_release
-if vlogic_hold_min lt 1.08
-  let reset_hold_ns = 0
+* reset must be held while vlogic is already in range: the time from the
+* last rise of vlogic through 1.08 V to the release, if vlogic is still in
+* range at the release
+let reset_hold_ns = 0
+if t_release gt t_vlogic
+  let t_hold = -1
+  let vlogic_release = -1
+  meas tran t_hold when v(vlogic)=1.08 rise=last from=0 to=$&t_release
+  meas tran vlogic_release find v(vlogic) at=$&t_release
+  if t_hold gt 0 & vlogic_release ge 1.08
+    let reset_hold_ns = 1e9*(t_release - t_hold)
+  end
+end
+if t_done le t_release
+  echo "rect: the search finished before the reset was released"
+  quit 1
 end
 meas tran vrail_search_min_v min v(rail) from=$&t_release to=$&t_done
 meas tran vlogic_search_min_v min v(vlogic) from=$&t_release to=$&t_done
+
+* codes kept by the search
+let code_a = 0
+let code_b = 0
+let weight = 8
+foreach bit 3 2 1 0
+  meas tran level_a find v(code_a$bit) at=$&t_end
+  meas tran level_b find v(code_b$bit) at=$&t_end
+  let code_a = code_a + weight*(level_a gt 0.6)
+  let code_b = code_b + weight*(level_b gt 0.6)
+  let weight = weight/2
+end
+echo "code_a = $&code_a"
+echo "code_b = $&code_b"
 echo "t_ready_us = $&t_ready_us"
 echo "t_ref_us = $&t_ref_us"
 echo "reset_hold_ns = $&reset_hold_ns"

@@ -84,7 +84,13 @@ if iref_expected < 20n
 end
 
 * ready is up once it passes half the rail for the last time
-meas tran ready_time when v(ready)=v(half) rise=last
+* ready_time is measured only if ready ever rose, so that a reference that
+* never starts reports started = 0 instead of a failed measure
+let ready_max = -999
+meas tran ready_max max v(ready) from=0 to=30u
+if ready_max > 0.5 * vdd_end
+  meas tran ready_time when v(ready)=v(half) rise=last
+end
 let started = 0
 let error = abs(iref / iref_expected - 1)
 if ready_time > 0 & error <= 0.1 & ready_end > 0.9 * vdd_end

@@ -54,8 +54,11 @@ xmv0 out2 onb nv0 vdd sg13_hv_pmos w=0.3u l=0.4u as=0.1p ad=0.1p ps=1.28u pd=1.2
 xia c out2 vdd vss path_inv wn=1u wp=0.5u ; strong nmos, trips early on a rising out2
 
 * switch state: on = en & (c & (!lock & vhigh | on) | on & !md); md rises
-* 2 ns after closure, so a turn-off decision inside that time is held off
+* 3.5 ns after closure, so a turn-off decision inside that time is held off
 * (minimum on-time), and once it has risen the lockout is set
+* the blanking reaches past the middle of the conduction hump, where the
+* switch voltage peaks, so an early code opens the switch only if its
+* threshold lies above that peak
 * a closure also needs vhigh, because c can still hold the last hump's
 * decision while the lockout re-arms on the falling input
 xx1 x1 c aon en vdd vss path_nand3 wn=1.5u wp=1u ; on the turn-off path, fan-out of three
@@ -63,7 +66,7 @@ xx2 x2 on mdb en vdd vss path_nand3 wn=0.5u wp=0.5u ; holding term only
 xy on x1 x2 vdd vss path_nand2 wn=2u wp=2u ; drives xd1 and the state logic
 xlv held lockb vhigh vdd vss path_nand2 wn=0.3u wp=0.3u ; minimum
 xan aon held onb vdd vss path_nand2 wn=0.3u wp=0.3u ; minimum
-xmk1 mdx on vdd vss path_inv_slow ; blanking delay, about 2 ns
+xmk1 mdx on vdd vss path_inv_slow ; blanking delay, about 3.5 ns
 xmk2 md mdx vdd vss path_inv wn=0.3u wp=0.6u ; minimum
 xmk3 mdb md vdd vss path_inv wn=0.3u wp=0.6u ; minimum
 
@@ -95,7 +98,7 @@ xp y a vdd vdd sg13_hv_pmos w={wp} l={max(l,0.4u)} as={wp*0.34u} ad={wp*0.34u} p
 
 * starved pull-down sets the blanking time
 .subckt path_inv_slow y a vdd vss
-xn y a vss vss sg13_hv_nmos w=0.3u l=8u as=0.1p ad=0.1p ps=1.28u pd=1.28u ; weak pull-down sets the delay
+xn y a vss vss sg13_hv_nmos w=0.3u l=14u as=0.1p ad=0.1p ps=1.28u pd=1.28u ; weak pull-down sets the delay
 xp y a vdd vdd sg13_hv_pmos w=0.6u l=0.4u as=0.2p ad=0.2p ps=1.88u pd=1.88u ; quick release
 .ends path_inv_slow
 
