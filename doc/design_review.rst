@@ -52,7 +52,7 @@ Findings of the first review
      - A trim step of 1 ns spans 28 to 43 mV, so only two or three of the
        sixteen codes act.
      - blocking
-     - A step of about 7 mV (6.0 to 8.4 mV at tt in the ``cmp`` run); the
+     - A step of about 7 mV (5.8 to 12.1 mV at tt in the ``cmp`` run); the
        power-on code is code 0, the earliest turn-off.
      - ``cmp`` prints the threshold at all 16 codes, step_min_mv (project row
        dac_monotone) and step_max_mv; locked rows trim_range_low and
@@ -126,10 +126,13 @@ Cases of the second review
        after closure reopens the switch at once, and the lockout keeps it
        open for the rest of the half-cycle.
      - serious
-     - The turn-off decision is blanked for about 2 ns after closure
-       (minimum on-time). At tt the four earliest codes of path a decide
-       inside the blanking time in the ``cmp`` run, so the case is real at
-       the power-on code.
+     - The turn-off decision is blanked after closure (minimum on-time).
+       With 2 ns of blanking, the ``cmp`` run at tt showed the four earliest
+       codes of path a deciding inside it, and a whole-circuit run at tt kept
+       a code on side a that opened its switch at the end of the blanking
+       time, so the case is real. The blanking now lasts about 3.5 ns, past
+       the middle of the hump where the switch voltage peaks, and a closure
+       also needs the input within about 0.6 V of the rail.
      - ``cmp`` prints blanked_codes and leaves those codes out of its step
        and delay figures; ``rect`` prints pulse_width_ns and closures; the
        model with turn-on error and the blanking, and the worst ``cmp``

@@ -19,7 +19,30 @@ Kaolect is a self-calibrating full-wave active rectifier for IHP SG13G2, built o
 
 Every figure below comes from the schematic (no block is drawn yet), at the typical corner (tt, 27 C, 2.2 V peak, 18 kOhm), from the run named beside it. The model and an extracted layout do not exist yet. Rows that are not met stand in `signoff/pending` with their best figure.
 
-RESULTS_TABLE
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| PCE, 2.2 V peak, 18 kOhm (`rect.pce_pct`) | 67.97 % | at least 65 % (function_tt) | rect, tt |
+| Rail (`rect.vrail_v`) | 2.014 V | at least 1.8 V | rect, tt |
+| Reverse charge after calibration (`rect.qrev_pct`) | 0.004 % | at most 5 % | rect, tt |
+| Start-up and search finished (`rect.t_ready_us`) | 6.88 us | at most 12 us | rect, tt |
+| Reference within 10 % (`rect.t_ref_us`) | 2.34 us | at most 12 us | rect, tt |
+| Overhead current (`rect.i_overhead_ua`) | 35.2 uA (not met) | at most 24 uA | rect, tt |
+| Turn-off error after calibration (`rect.toff_error_ns`) | -35.1 ns (a), -8.1 ns (b) | printed | rect, tt |
+| Codes kept by the search (a, b) | 9, 11 | printed | rect, tt |
+| Reset held with vlogic in range (`rect.reset_hold_ns`) | 249 ns | at least 147 ns | rect, tt |
+| CPU time of one rect run (`rect.cpu_s`) | 1927 s, with seven other runs alongside | 15 minutes planned | rect, tt |
+| Zero-current code, paths a and b (`cmp.code_zero_min`, `max`) | 7.17, 7.20 | 1 to 14 | cmp, tt, nominal draw |
+| Threshold step per code (`cmp.step_min_mv`, `max`) | 5.8 to 12.1 mV | above 0 | cmp, tt |
+| Earliest turn-on after the rail crossing (`cmp.ton_error_min_ns`) | 2.76 ns | at least 0 | cmp, tt |
+| Decision to gate delay (`cmp.driver_delay_ns`) | 1.46 ns | printed | cmp, tt |
+| vlogic over rail ramps and load steps (`supply.vlogic_min_v`, `max`) | 1.141 to 1.259 V | 1.08 to 1.32 V | supply, tt |
+| Regulator phase margin (`supply.phase_margin_deg`) | 76.1 deg | at least 45 deg | supply, tt |
+| Reference current and vref (`ref.iref_ua`, `ref.vref_v`) | 0.124 uA, 0.602 V | started = 1 | ref, tt |
+| Power-on release, rising and falling (`por.rise_v`, `por.fall_v`) | 1.492 V, 1.405 V | at most 1.6 V, at least 1.35 V | por, tt |
+| Latch offset and decision time (`latch.offset_mv`, `latch.decision_ns`) | 0.44 mV, 2.67 ns | printed | latch, tt, nominal draw |
+| Clock slicer current, running and stopped (`shift.slicer_current_na`, `shift.slicer_stopped_na`) | 157 nA, 0.02 nA | printed | shift, tt |
+
+The rect figures come from `signoff sim signoff/kaolect.toml rect --corner tt,ss_cold,ss_hot,ff_hot --at vpk=2.2` on a copy of this tree with the same files, the others from `signoff sim signoff/kaolect.toml BENCH --corner tt` with the same netlists as the sign-off run. Over the corners and mismatch draws the design is not closed yet: the comparator pair's mismatch spreads the zero-current code over the whole trim range, the whole-circuit runs at some corners stop with a time step too small, and the other open rows are in `signoff/pending` with their best figures.
 
 ## Set-up and use
 
