@@ -52,7 +52,8 @@ Findings of the first review
      - A trim step of 1 ns spans 28 to 43 mV, so only two or three of the
        sixteen codes act.
      - blocking
-     - A step of about 7 mV (5.8 to 12.1 mV at tt in the ``cmp`` run); the
+     - A step of about 7 mV (5.8 to 12.1 mV at tt in the ``cmp`` run on the
+       schematic); the
        power-on code is code 0, the earliest turn-off.
      - ``cmp`` prints the threshold at all 16 codes, step_min_mv (project row
        dac_monotone) and step_max_mv; locked rows trim_range_low and
@@ -127,7 +128,7 @@ Cases of the second review
        open for the rest of the half-cycle.
      - serious
      - The turn-off decision is blanked after closure (minimum on-time).
-       With 2 ns of blanking, the ``cmp`` run at tt showed the four earliest
+       With 2 ns of blanking, the ``cmp`` run at tt (schematic) showed the four earliest
        codes of path a deciding inside it, and a whole-circuit run at tt kept
        a code on side a that opened its switch at the end of the blanking
        time, so the case is real. The blanking now lasts about 3.5 ns, past

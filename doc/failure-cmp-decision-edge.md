@@ -11,3 +11,5 @@ The testbench took the decision as the first fall of c in each code's cycle. At 
 ## Fix
 
 The decision is now the last fall of c before the switch opens. A code whose decision comes less than 1.5 ns after closure is counted as blanked, and the step and delay figures skip it.
+
+Every circuit figure in this note comes from the schematic (no block is drawn and no model exists yet), in the runs named above.

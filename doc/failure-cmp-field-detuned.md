@@ -11,3 +11,5 @@ The tuning capacitor is cap_cmim, which is 49.2 pF at tt, 44.3 pF at the bcs cor
 ## Fix
 
 A copy of the tuning capacitor is driven by a known 13.56 MHz current, and its voltage gives the corner's capacitance. The EMF is scaled so that the coil current of the unloaded tank is the one of the tuned tank at tt (`field_scale`, printed: 1.00 at tt, 2.35 at ff_hot, 2.02 at ss_cold and ss_hot). A switch that stays closed to the end of its cycle now counts as late (`stuck_codes`, printed), and its code is left out of the step figures. Every corner now gives figures. Note that the scaling keeps the coil current of the unloaded tank only, so the humps at the ss corners come out larger than at tt, and all codes are late there at the nominal draw.
+
+Every circuit figure in this note comes from the schematic (no block is drawn and no model exists yet), in the runs named above.

@@ -11,3 +11,5 @@ In an ngspice control block, `>` on a `let` line is taken as an output redirecti
 ## Fix
 
 Comparisons in control expressions use the word operators (`gt`, `lt`, `ge`, `le`). An `if` line happened to accept `>`, but the word form is used there too.
+
+Every circuit figure in this note comes from the schematic (no block is drawn and no model exists yet), in the runs named above.

@@ -11,3 +11,5 @@ A copy of the scratch co-simulation deck run with plain `ngspice -b` (tt) printe
 ## Fix
 
 Build the library with `make` before any bench that includes `benches/cal_logic.inc`, and run those benches through signoff. A bench with the logic in it must fail loudly when `done` never rises, rather than measure a circuit left at the power-on code. For a deck run by hand, the `$ROOT` in its copy of the model line is replaced with the project root.
+
+Every circuit figure in this note comes from the schematic (no block is drawn and no model exists yet), in the runs named above.

@@ -11,3 +11,5 @@ In this Icarus version `$isunknown({code_a, code_b, side, sample_en, done})` ret
 ## Fix
 
 Test each output on its own, or test the reduction of the concatenation with `(^{code_a, code_b, side, sample_en, done}) === 1'bx`, which is X exactly when some bit is X or Z. A reset test that counts unknown outputs must not use `$isunknown` on a concatenation, because it would fail a correct design.
+
+The figures in this note come from the tools and unit tests named above, not from a circuit simulation.

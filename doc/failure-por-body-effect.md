@@ -11,3 +11,5 @@ The level v(ibias) is a diode-connected nmos on top of the ptat resistor, and th
 ## Fix
 
 The ptat resistor was cut to 624 kohm for zero temperature coefficient with the body effect included, which puts the level at 0.93 V, and the divider was resized to the measured trip point. The logic-supply comparator was resized the same way (0.5u x 4u, trip about 1.0 V).
+
+Every circuit figure in this note comes from the schematic (no block is drawn and no model exists yet), in the runs named above.

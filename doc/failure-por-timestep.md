@@ -11,3 +11,5 @@ The rail came from a source through 100 ohm with no capacitance, and the divider
 ## Fix
 
 The por testbench puts 1 nF on each rail behind its 100 ohm source, as a real rail has, and the POR carries its estimated wire loads (4 fF on vdiv, ibias, vlogic and por_n). The run completes at all four corners.
+
+Every circuit figure in this note comes from the schematic (no block is drawn and no model exists yet), in the runs named above.

@@ -11,3 +11,5 @@ The input peak is set by the tank and the rail, which moves with the load curren
 ## Fix
 
 The EMF holds a start value (90% of the estimate for vpk) through start-up and the search. From 8 us a slow servo, a peak detector and an integrator, raises it until the input peak sits at vpk. The testbench fails unless the peak in the measurement window is within 1% of vpk, and prints the EMF it used.
+
+Every circuit figure in this note comes from the schematic (no block is drawn and no model exists yet), in the runs named above.

@@ -22,3 +22,5 @@ Because the instant moves with every change and the iteration limit does not mat
 ## Fix
 
 Partial. The latch wire loads and `rshunt=1e12` (1 TOhm from every node to ground, about 2 pA a node) are kept. Runs that still stop are on the pending list with this reason. A lasting fix needs the failing device found, for example by running one stopping deck with the device models' convergence reports switched on, which has not been done.
+
+Every circuit figure in this note comes from the schematic (no block is drawn and no model exists yet), in the runs named above.

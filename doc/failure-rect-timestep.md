@@ -11,3 +11,5 @@ At a switch closure the PSP models of the 55 um switch and of its driver change 
 ## Fix
 
 The configuration keeps `method=gear reltol=1e-4` and the testbench a maximum step of 0.5 ns. A run of 16 us then takes about 20 to 25 minutes of CPU, which is above the 15 minutes planned. The run prints its own CPU time (`cpu_s`), and the excess stands on the pending list.
+
+Every circuit figure in this note comes from the schematic (no block is drawn and no model exists yet), in the runs named above.

@@ -11,3 +11,5 @@ The early case extrapolates iout to zero with a straight line fitted over the la
 ## Fix
 
 The fit now ends at the last sample before turn-off. The same test reads -2.000 ns within 1 ps on both sides, in both orders.
+
+The figures in this note come from the tools and unit tests named above, not from a circuit simulation.

@@ -11,3 +11,5 @@ The first cut used pmos mirrors of 8u x 4u, so vbp carried about 450 um2 of gate
 ## Fix
 
 The pmos mirrors were cut to 4u x 2u (a quarter of the gate area, vsg still about 0.65 V at 125 nA), and the start-up device pulls vbp to vss directly instead of into vbn. The start-up leg now senses the pmos side (the node vgs, fed by a pmos mirror) rather than vbn, so it stays on until the pmos side conducts. The ref testbench now reaches its current at 0.9 V of rail at tt.
+
+Every circuit figure in this note comes from the schematic (no block is drawn and no model exists yet), in the runs named above.

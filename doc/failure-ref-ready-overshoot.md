@@ -11,3 +11,5 @@ The start-up device pulls vbp hard, so the current overshoots by about 35% and s
 ## Fix
 
 The first stage of the ready path is now a unit pmos mirror charging 120 fF against an nmos held on by the sense node. ready rises about 0.5 us after the start-up leg releases, and only if the reference current flows. The ref testbench reports 100 to 108% at the four corners.
+
+Every circuit figure in this note comes from the schematic (no block is drawn and no model exists yet), in the runs named above.

@@ -11,3 +11,5 @@ The multiplier starts from its own leakage before its devices have headroom, so 
 ## Status
 
 Not fixed in this cut. A rail-level condition on ready (about 1.3 V at ss_cold) would hold it low until the current is final, but the rectifier's paths are enabled by ready and the rail is only charged by diode action until then, so such a condition risks a deadlock at the slow corner. In both cases the error lasts only while the rail is below about 0.9 V or still ramping, where the paths cannot work anyway.
+
+Every circuit figure in this note comes from the schematic (no block is drawn and no model exists yet), in the runs named above.

@@ -11,3 +11,5 @@ The sense node was pulled up by a long pmos keeper alone (0.5u x 150u, gate at v
 ## Fix
 
 A 96 fF cap_cmim from vdd to the sense node lifts it with the rail, and the keeper only holds it at DC. The start-up device has its source on vss. The keeper is kept weak (0.1 uA at 2.1 V) because it draws current for as long as the reference runs.
+
+Every circuit figure in this note comes from the schematic (no block is drawn and no model exists yet), in the runs named above.

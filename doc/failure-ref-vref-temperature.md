@@ -11,3 +11,5 @@ The vgs falls by about 1 mV/K, and the two parts cancel only near 0.8 V, where t
 ## Fix
 
 The vgs is scaled by an rhigh divider (0.72, only the ratio matters) and the ptat part is added on top through an rppd resistor carrying two units of the reference current. An nmos mirror takes that current back at the tap, so the divider ratio holds. vref is now 0.598 to 0.602 V at tt over -20 to 85 C and 0.572 to 0.629 V over the four corners (ref testbench), which is the process spread of the vgs alone.
+
+Every circuit figure in this note comes from the schematic (no block is drawn and no model exists yet), in the runs named above.

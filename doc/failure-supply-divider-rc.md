@@ -11,3 +11,5 @@ The divider is 4.9 Mohm of rppd, about 9.7 mm of 0.5 um poly, so its distributed
 ## Fix
 
 The four upper segments have their body terminal on vlogic, the lower four on vss. The network is then the same from either end, and the tap stays within 1% of half of vlogic up to 1 MHz (3% at 10 MHz) with no added capacitor. The supply testbench reports a phase margin of 74 to 80 degrees at light load and 61 to 90 degrees at full load over the four corners.
+
+Every circuit figure in this note comes from the schematic (no block is drawn and no model exists yet), in the runs named above.

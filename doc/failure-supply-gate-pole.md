@@ -11,3 +11,5 @@ The amplifier's output resistance at about 100 nA is tens of megaohms, so its ga
 ## Fix
 
 The gain at the gate is limited by two small devices instead. A replica pmos (xlimit), gated by the pass gate and about 1/300 of its size, returns a current proportional to the load into the mirror diode, which lowers the gate resistance in proportion to the pass transconductance. A weak-inversion nmos pair (xclamp1, xclamp2) on 6 nA holds the gain down near the rest point at light load. Together they cost under 10 nA at light load. Load regulation is the price: vlogic falls by 72 mV from 0.1 to 15 uA at tt (1.234 to 1.162 V) and by 124 mV at ss_cold (1.286 to 1.162 V).
+
+Every circuit figure in this note comes from the schematic (no block is drawn and no model exists yet), in the runs named above.

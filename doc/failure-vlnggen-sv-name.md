@@ -11,3 +11,5 @@ The generator script takes the library's base name from the first argument that 
 ## Fix
 
 The Makefile runs the generator in a fresh folder of its own (`build/cosim`), renames `.so` to `build/kaolect_cal_cosim.so`, and fails with the tail of `build/cosim/vlnggen.log` when no library was made. A fresh folder also avoids a stale `inputs.h` in the working folder, which the script refuses to run beside.
+
+The figures in this note come from the tools and unit tests named above, not from a circuit simulation.

@@ -11,3 +11,5 @@ When a circuit holds any XSPICE `A` device (here the bridges and `d_cosim`), ngs
 ## Fix
 
 `set xtrtol=7` before the `tran` line keeps the usual time-step control. On the same deck it took 27 s instead of 40 s, with the same codes (5 and 10), the same done time (3.788 us, within 10 ps) and the logic supply current within 0.3% (4.19 against 4.20 uA). Whether the whole-circuit bench may use it must be shown on that bench's own figures before it is adopted there.
+
+Every circuit figure in this note comes from the schematic (no block is drawn and no model exists yet), in the runs named above.
