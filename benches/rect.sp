@@ -2,7 +2,6 @@ kaolect rect: whole circuit with the start-up search, from field onset to steady
 
 .include ip/kaolect.spice
 .include benches/cal_logic.inc
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param tstop=16u twin=3u tservo=8u
 .param emf_start={0.9*0.0936*vpk}
