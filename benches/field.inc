@@ -2,7 +2,7 @@
 * the emf that gives vpk across the tank when the rectifier loads it with rin:
 * emf/vpk = |1 + (r_coil + j w l_coil)(1/rin + j w c_node)|
 
-.param omega={2*pi*13.56e6} l_coil=2.7u r_coil=11.5
+.param omega=85.19999e6 l_coil=2.7u r_coil=11.5
 
 * tank capacitance: cap_cmim 181u x 181u at this corner's cap_carea, plus the
 * pins, which make up the rest of the resonant value at the typical corner
