@@ -5,7 +5,7 @@ COSIM_LIB := build/kaolect_cal_cosim.so
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: cosim lint test signoff check rect clean
+.PHONY: cosim lint test signoff check rect crossings mismatch clean
 
 cosim: $(COSIM_LIB)
 
@@ -33,6 +33,19 @@ check: cosim test signoff
 # the main job: the whole circuit at typical
 rect: cosim
 	signoff sim signoff/kaolect.toml rect --corner tt
+
+# outside CI: each block's shortest testbench at the crossings that the locked
+# corners leave out (the shift testbench sets its own rails, so it skips the
+# low-rail corner); results are recorded in doc/crossings.rst
+CROSSINGS := signoff/crossings/kaolect_crossings.toml
+crossings:
+	signoff sim $(CROSSINGS) cmp ref supply por latch --corner slow_cold,fast_hot_low,ss_bcs,ff_wcs --samples 0 --out build/crossings
+	signoff sim $(CROSSINGS) shift --corner slow_cold,ss_bcs,ff_wcs --out build/crossings_shift
+
+# outside CI: the whole circuit with four fixed-seed mismatch draws at tt and
+# ss_hot; results are recorded in doc/mismatch.rst
+mismatch: cosim
+	signoff sim signoff/mismatch/kaolect_mismatch.toml rect --corner tt,ss_hot --out build/mismatch
 
 lint:
 	verilator --lint-only -Wall --top-module kaolect_cal rtl/kaolect_cal.sv

@@ -138,3 +138,132 @@ Cases of the second review
        and delay figures; ``rect`` prints pulse_width_ns and closures; the
        model with turn-on error and the blanking, and the worst ``cmp``
        draw in the whole circuit, are not built yet (pending).
+
+Findings on the first cut
+-------------------------
+
+The first cut was measured on the schematic, over corners and mismatch, and
+read netlist by netlist. Findings 10 to 16 come from those runs, and 17 to 21
+from a reading of the revised plan. The state of each is given by the runs of
+the current netlist named in the README's results; a row still open stands in
+``signoff/pending`` with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Overhead 35.2 uA at tt against 24 uA; each path drew 16 uA, most of
+       it crossover in the driver and in gates on the slowly moving input,
+       and 2 uA in the DAC's fixed units.
+     - blocking
+     - Break-before-make last driver stage from two skewed predrivers;
+       window detector and blanking delay with current-limited pull-downs;
+       no fixed DAC current, the fixed part of the turn-off threshold comes
+       from the out2 mirror ratio (half of m2's current while on); short
+       DAC units.
+     - locked row overhead_current (``rect`` at tt); the README's current
+       per block comes from a path testbench with a sense source on every
+       instance's supply.
+   * - 11
+     - The switch closed 2.6 ns after the rail crossing, when the hump had
+       already reached its peak, so the code-to-time map had a cliff at the
+       end of the blanking.
+     - blocking
+     - Turn-on threshold about 120 mV below the rail from a 15 kOhm kit
+       resistor in the sources of m1 and m3, shorted while the switch is
+       on; the attempts that failed are kept in the note on the turn-on
+       offset.
+     - project rows turn_on_late (``cmp``, every corner and draw, 18 and
+       180 kOhm humps) and turn_on_prompt (``cmp`` at tt, 18 kOhm, at most
+       1.0 ns).
+   * - 12
+     - Side a was searched while side b sat at code 0 and while the rail
+       was still rising.
+     - blocking
+     - The search interleaves a3 b3 a2 b2 a1 b1 a0 b0 and starts after a
+       settling count sized from the rail's settling at the slowest corner.
+     - ``rect`` prints the rail at the start and the end of the search over
+       its final value, and each side's peak current and conduction time.
+   * - 13
+     - Threshold sigma near 25 mV from a 2u/0.4u pair and a weak-inversion
+       mirror; no 4-bit range could hold the spread.
+     - blocking
+     - Pair and rail-side copy at 4u/0.5u, strong-inversion NMOS mirror at
+       L = 1u, every mirror of the bias at L = 2u in 0.5u fingers.
+     - locked rows trim_range_low and trim_range_high, stretch row
+       threshold_before_trim (``cmp``, 12 draws, 4 corners).
+   * - 14
+     - The ``cmp`` field was scaled by 2.0 to 2.35 at the non-typical
+       corners from the unloaded coil, so its humps were twice the whole
+       circuit's.
+     - serious
+     - The field comes from the corner's tank capacitance and the loaded
+       input resistance, in a testbench with rect_nmos, the coil and the
+       rail as in the whole circuit.
+     - ``cmp`` and ``rect`` both print the peak current and the turn-off
+       slew of each side.
+   * - 15
+     - The peak detector drooped with 5 us, and the servo started at 8 us
+       from 90% of the typical field, so two corners gave no figure and one
+       read a late start-up.
+     - serious
+     - Start field per corner within 3% of the steady one, held through
+       start-up and the search; afterwards a detector that follows a
+       falling peak and a servo that moves both ways.
+     - ``rect`` prints field_ratio and vin_pk_v, and fails when the peak is
+       off vpk by more than 1%.
+   * - 16
+     - 2.8 V runs stopped with a time step too small, one tt run took 40
+       minutes of CPU, and toff_error_ns was an extrapolation.
+     - serious
+     - The cause of the stops is looked for by cutting the failing deck
+       down; toff_error_ns is measured from the switch opening to the
+       input's next peak (early) or from the current zero to the opening
+       (late).
+     - ``rect`` prints cpu_s; tests of the turn-off measurement with known
+       answers of both signs.
+   * - 17
+     - A turn-on offset sized for 18 kOhm fires ahead of the crossing at
+       180 kOhm.
+     - blocking
+     - The offset is sized with both loads in the path testbench; the
+       comparator's own delay grows at the lighter load's slower slope.
+     - project row turn_on_late over 18 and 180 kOhm humps.
+   * - 18
+     - Halving the comparator current to meet the budget would double its
+       share of the delay.
+     - blocking
+     - The comparator keeps a 4 uA tail while the window is open; the
+       savings come from the driver, the window and the DAC.
+     - locked row overhead_current; ``cmp`` prints the decision-to-gate
+       delay.
+   * - 19
+     - The latch's own offset is not trimmed.
+     - serious
+     - Already handled by the 4u/2u latch pair.
+     - ``latch`` prints offset_mv; the model's draws are not built yet
+       (pending).
+   * - 20
+     - A servo acting during start-up hides the real start-up, and a short
+       settling count starts the search with the rail low.
+     - serious
+     - Field fixed through start-up and the search, servo only afterwards;
+       settling count sized from the slowest corner.
+     - ``rect`` prints field_ratio and the rail at the search's start and
+       end.
+   * - 21
+     - A weak-inversion trim step follows absolute temperature, and a
+       resistor carrying the reference current moves a fixed part by -16
+       to +21 mV over temperature.
+     - serious
+     - The step is a ratio of PMOS mirrors of m1's current and the fixed
+       part of the turn-off threshold is a mirror ratio; only the turn-on
+       offset rides on the reference current in a kit resistor. Currents
+       from vref over a kit resistor are not built.
+     - locked rows trim_range_low and trim_range_high at ss_cold and ss_hot.
