@@ -5,14 +5,19 @@
 .param omega=85.19999e6 l_coil=2.7u r_coil=11.5
 
 * tank capacitance: cap_cmim 181u x 181u at this corner's cap_carea, plus the
-* pins, which make up the rest of the resonant value at the typical corner
+* pins. The pins' share is the reactive part of the fundamental pin current
+* in steady path runs, 0.23 to 0.41 pF over ss_hot, tt and ff_hot, so the
+* tank is not exactly resonant at tt either.
 .param c_tank={cap_carea*181*181 + 40e-18*4*181}
-.param c_pins={1/(omega*omega*l_coil) - (1.5e-15*181*181 + 40e-18*4*181)}
+.param c_pins=0.3p
 .param c_node={c_tank + c_pins}
 
-* loaded input resistance: the input power is the load's over an assumed
-* efficiency, with the rail an assumed drop below the peak
-.param rail_drop=0.15 efficiency=0.75 i_overhead=20u
+* loaded input resistance: the input power is the load's and the overhead's
+* over the conversion efficiency, with the rail a fixed drop below the peak.
+* The drop, overhead and efficiency are those of the present paths (rail
+* 0.19 to 0.23 V below the peak, 35 uA), so they must be revisited when
+* the paths change; the rect bench prints its start field over the final one.
+.param rail_drop=0.2 efficiency=0.89 i_overhead=35u
 .param rail_est={vpk - rail_drop}
 .param p_in_est={(rail_est*rail_est/rload + rail_est*i_overhead)/efficiency}
 .param rin={vpk*vpk/(2*p_in_est)}

@@ -2,32 +2,45 @@ kaolect rect: whole circuit with the start-up search, from field onset to steady
 
 .include ip/kaolect.spice
 .include benches/cal_logic.inc
+.include benches/field.inc
 
-.param tstop=16u twin=3u tservo=8u
-.param emf_start={0.9*0.0936*vpk}
+.param tstop=14.5u twin=2u peak_mean=0.9856
 .csparam vpk_target={vpk}
 .csparam rload_value={rload}
 .csparam tstop_value={tstop}
 .csparam twin_value={twin}
-.csparam emf_start_value={emf_start}
+.csparam emf_start_value={emf_steady}
 
 * receiving coil: 2.7 uH, Q of 20, tuned by cap_cmim together with the pins
-bemf emf_p emf_n v=({emf_start} + v(trim))*sin(2*pi*13.56e6*time)
+bemf emf_p emf_n v=({emf_steady} + v(trim))*sin(2*pi*13.56e6*time)
 lcoil emf_p coil 2.7u
-rcoil coil tank_p 11.5
+rcoil coil coil_sense 11.5
+vcoil coil_sense tank_p 0
 rfloat emf_n 0 1g
 xct tank_p emf_n cap_cmim w=181u l=181u
 vip tank_p vinp 0
 vin emf_n vinn 0
 
-* field level: the emf holds its start value through start-up and the search,
-* then a slow servo raises it until the input peak sits at vpk; the peak
-* detector droops 0.74% between peaks, which the set point allows for
+* field level
+* The emf holds the corner's steady estimate through start-up and the search,
+* so that nothing boosts the field while the rail charges. Once done is set a
+* proportional and integral servo moves it either way until the input peak
+* sits at vpk. The input peak follows the rail, which settles with up to
+* about 3.5 us at the detuned corners, so the integral corner is put at 3 us
+* (3 meg with 1 pF).
+* The detector droops with 1.5 us, 2.4% a half-cycle, so it follows a falling
+* peak within a cycle. Its mean over the top of the input is 0.9856 of the
+* peak, which the set point allows for, and its ripple is filtered over
+* 0.15 us.
 bpeak 0 peak i=1m*max(abs(v(vinp) - v(vinn)) - v(peak), 0)
 cpeak peak 0 1p
-rpeak peak 0 5meg
-bservo 0 trim i=1e-7*(time > {tservo})*({0.9963*vpk} - v(peak))
-ctrim trim 0 1p
+rpeak peak 0 1.5meg
+bcopy copy 0 v=v(peak)
+rsmooth copy smooth 150k
+csmooth smooth 0 1p
+bservo 0 trim i=1.67e-7*(v(done) > 0.6)*({peak_mean*vpk} - v(smooth))
+rtrim trim trim_int 3meg
+ctrim trim_int 0 1p
 
 * rail: 200 pF of cap_cmim and the load; vdd meets vout at the switch sources
 xdut vinp vinn out_pin vdd_pin 0 vlogic clk rst_n reversed
@@ -41,8 +54,8 @@ rl rail 0 {rload}
 xcal vlogic 0 clk rst_n reversed code_a3 code_a2 code_a1 code_a0
 + code_b3 code_b2 code_b1 code_b0 side sample_en done cal_logic
 
-.save v(vinp) v(vinn) v(rail) v(trim) v(peak) v(vlogic) v(done) v(rst_n) v(xdut.xref.nres)
-+ i(vip) i(vin) i(vso) i(vsd) v(xdut.xpa.gate) v(xdut.xpb.gate)
+.save v(vinp) v(vinn) v(rail) v(trim) v(peak) v(vlogic) v(done) v(rst_n) v(sample_en)
++ v(xdut.xref.nres) i(vip) i(vin) i(vso) i(vsd) i(vcoil) v(xdut.xpa.gate) v(xdut.xpb.gate)
 + v(code_a3) v(code_a2) v(code_a1) v(code_a0) v(code_b3) v(code_b2) v(code_b1) v(code_b0)
 .tran 0.1n {tstop} 0 0.45n uic
 
@@ -66,13 +79,14 @@ if abs(pk/vpk_target - 1) gt 0.01
   quit 1
 end
 let t_end = t2 - 1e-9
-let trim_end = -1e3
-meas tran trim_end find v(trim) at=$&t_end
-if trim_end lt 0
-  echo "rect: the steady emf is below the start-up emf"
+let trim_final = -1e3
+meas tran trim_final avg v(trim) from=$&t1 to=$&t2
+let emf_final = emf_start_value + trim_final
+if emf_final le 0
+  echo "rect: the servo drove the emf to zero or below"
   quit 1
 end
-let emf_now = emf_start_value + trim_end
+let field_ratio = emf_start_value/emf_final
 
 * start-up figures, from field onset at zero
 let t_done = -1
@@ -135,8 +149,25 @@ if t_done le t_release
   echo "rect: the search finished before the reset was released"
   quit 1
 end
-meas tran vrail_search_min_v min v(rail) from=$&t_release to=$&t_done
+let t_search = -1
+meas tran t_search when v(sample_en)=0.6 rise=1
+if t_search le t_release | t_search ge t_done
+  echo "rect: the search did not start between the reset release and done"
+  quit 1
+end
+meas tran vrail_search_min_v min v(rail) from=$&t_search to=$&t_done
 meas tran vlogic_search_min_v min v(vlogic) from=$&t_release to=$&t_done
+
+* rail at the start and end of the search, each a one-cycle mean, against the
+* mean over the window
+let period = 1/13.56e6
+let t_search_lead = t_search - period
+let t_done_lead = t_done - period
+meas tran vrail_final_v avg v(rail) from=$&t1 to=$&t2
+meas tran vrail_search_start_v avg v(rail) from=$&t_search_lead to=$&t_search
+meas tran vrail_search_end_v avg v(rail) from=$&t_done_lead to=$&t_done
+let vrail_start_ratio = vrail_search_start_v/vrail_final_v
+let vrail_end_ratio = vrail_search_end_v/vrail_final_v
 
 * codes kept by the search
 let code_a = 0
@@ -156,8 +187,13 @@ echo "t_ref_us = $&t_ref_us"
 echo "reset_hold_ns = $&reset_hold_ns"
 echo "vrail_search_min_v = $&vrail_search_min_v"
 echo "vlogic_search_min_v = $&vlogic_search_min_v"
-echo "emf_v = $&emf_now"
+echo "vrail_search_start_v = $&vrail_search_start_v"
+echo "vrail_search_end_v = $&vrail_search_end_v"
+echo "vrail_start_ratio = $&vrail_start_ratio"
+echo "vrail_end_ratio = $&vrail_end_ratio"
+echo "emf_v = $&emf_final"
 echo "emf_start_v = $&emf_start_value"
+echo "field_ratio = $&field_ratio"
 
 * steady-state waveforms for rect_post.py
 set runplot = $curplot
@@ -174,13 +210,16 @@ let iout = {$runplot}.i(vso)[{$runplot}.k,{$runplot}.last]
 let ivdd = {$runplot}.i(vsd)[{$runplot}.k,{$runplot}.last]
 let gate_a = {$runplot}.v(xdut.xpa.gate)[{$runplot}.k,{$runplot}.last]
 let gate_b = {$runplot}.v(xdut.xpb.gate)[{$runplot}.k,{$runplot}.last]
+let icoil = {$runplot}.i(vcoil)[{$runplot}.k,{$runplot}.last]
 setscale time
 set wr_singlescale
 set wr_vecnames
-wrdata rect_wave.txt vinp vinn vrail iinp iinn iout ivdd gate_a gate_b
+wrdata rect_wave.txt vinp vinn vrail iinp iinn iout ivdd gate_a gate_b icoil
 echo "rload = $&rload_value" > rect_params.txt
 echo "crail = 2e-10" >> rect_params.txt
 echo "vpk = $&vpk_target" >> rect_params.txt
+echo "window_start = $&t1" >> rect_params.txt
+echo "window_end = $&t2" >> rect_params.txt
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -2,9 +2,12 @@ import os
 
 import numpy as np
 
-COLUMNS = ("time", "vinp", "vinn", "vrail", "iinp", "iinn", "iout", "ivdd", "gate_a", "gate_b")
+COLUMNS = ("time", "vinp", "vinn", "vrail", "iinp", "iinn", "iout", "ivdd", "gate_a", "gate_b", "icoil")
 SIDES = ("a", "b")
-FIT_WINDOW = 1e-9
+INPUTS = {"a": "vinp", "b": "vinn"}
+COIL_SIGN = {"a": 1, "b": -1}
+SLEW_SPAN = (1.2e-9, 0.2e-9)
+COVER = 1e-9
 
 
 class MeasureError(Exception):
@@ -63,12 +66,22 @@ def read_params(path):
     except UnicodeDecodeError:
         raise MeasureError(f"{path}: not a text file")
 
-    for name in ("rload", "crail", "vpk"):
+    for name in ("rload", "crail", "vpk", "window_start", "window_end"):
         if name not in params:
             raise MeasureError(f"{path}: no {name}")
     if not params["rload"] > 0 or not params["crail"] >= 0 or not params["vpk"] > 0:
         raise MeasureError(f"{path}: rload and vpk must be positive and crail not negative")
+    if not params["window_end"] > params["window_start"]:
+        raise MeasureError(f"{path}: window_end must lie after window_start")
     return params
+
+
+# a file cut at a row boundary still parses, so its span is checked
+def check_span(path, wave, params):
+    first, last = wave["time"][0], wave["time"][-1]
+    if first > params["window_start"] + COVER or last < params["window_end"] - COVER:
+        raise MeasureError(f"{path}: covers {first * 1e6:.4f} to {last * 1e6:.4f} us, the window is "
+                           f"{params['window_start'] * 1e6:.4f} to {params['window_end'] * 1e6:.4f} us")
 
 
 # times where y goes below zero and where it comes back
@@ -128,6 +141,7 @@ class Record:
         self.gates = {side: wave[f"gate_{side}"] - wave["vrail"] / 2 for side in SIDES}
         self.switch_edges = {side: edges(t, gate) for side, gate in self.gates.items()}
         self.current_edges = edges(t, wave["iout"])
+        self.coil_edges = {side: edges(t, COIL_SIGN[side] * wave["icoil"]) for side in SIDES}
         self.peaks = {
             side: np.array([peak_index(t, wave["iout"], start, end) for start, end in zip(*ends)])
             for side, ends in self.half_cycles.items()
@@ -202,25 +216,27 @@ def reverse_ratios(record):
     return {key: max(ratio[key] for ratio in ratios.values()) for key in ("reverse", "reverse_on", "reverse_off")}
 
 
-def turn_off_error(record, side, number):
-    t, current = record.t, record.wave["iout"]
+# closure and opening of the switch pulse in one cell; the opening is the one
+# that ends the current pulse, so that a later re-closure does not stand in for it
+def switch_pulse(record, side, number):
     closures, turn_offs = record.switch_edges[side]
     start, end = record.cells[side][number - 1:number + 1]
-    peak = t[record.peaks[side][number - 1]]
-
-    def fail(problem):
-        return MeasureError(f"side {side} half-cycle {number}: {problem}")
-
-    # the turn-off that ends the current pulse, so that a later re-closure
-    # does not stand in for it
+    peak = record.t[record.peaks[side][number - 1]]
     offs = turn_offs[(turn_offs > start) & (turn_offs <= end)]
     if not offs.size:
-        raise fail("no switch turn-off")
+        raise MeasureError(f"side {side} half-cycle {number}: no switch turn-off")
     turn_off = offs[offs > peak][0] if np.any(offs > peak) else offs[-1]
     ons = closures[(closures >= start) & (closures < turn_off)]
-    on = ons[-1] if ons.size else start
+    return (ons[-1] if ons.size else start), turn_off
 
-    # late: the first fall through zero after the current peak of this closure
+
+def turn_off_error(record, side, number):
+    t, current = record.t, record.wave["iout"]
+    on, turn_off = switch_pulse(record, side, number)
+    end = record.cells[side][number]
+
+    # late: the switch current fell through zero after its peak and before the
+    # opening
     span = window(t, on, turn_off)
     if span.stop > span.start:
         top = t[span.start + np.argmax(current[span])]
@@ -229,35 +245,46 @@ def turn_off_error(record, side, number):
         if falls.size:
             return turn_off - falls[0]
 
-    # early: extrapolate the falling current to zero, fitted up to the last
-    # sample before turn-off because the current collapses as the gate rises
-    if np.interp(turn_off, t, current) <= 0:
-        raise fail("switch current never positive before turn-off")
-    last = t[np.searchsorted(t, turn_off, side="right") - 1]
-    if last <= turn_off - FIT_WINDOW:
-        raise fail("no sample in the last 1 ns before turn-off")
-    fit_times = np.linspace(turn_off - FIT_WINDOW, last, 21)
-    slope, offset = np.polyfit(fit_times - turn_off, np.interp(fit_times, t, current), 1)
-    if slope >= 0:
-        raise fail("switch current does not fall in the last 1 ns before turn-off")
-    return offset / slope
+    # early: after the opening the coil current goes on charging C_t or the
+    # body diode until it reaches zero at the input's next peak. A coil current
+    # that has already reversed puts that peak at the opening itself.
+    coil = COIL_SIGN[side] * record.wave["icoil"]
+    if np.interp(turn_off, t, coil) <= 0:
+        return 0.0
+    zeros = record.coil_edges[side][0]
+    zeros = zeros[(zeros > turn_off) & (zeros <= end)]
+    if not zeros.size:
+        raise MeasureError(f"side {side} half-cycle {number}: coil current does not reach zero after turn-off")
+    return turn_off - zeros[0]
+
+
+# fall of the switch voltage just before the opening, ahead of the gate edge
+def turn_off_slew(record, side, number):
+    _, turn_off = switch_pulse(record, side, number)
+    early, late = turn_off - SLEW_SPAN[0], turn_off - SLEW_SPAN[1]
+    switch_voltage = record.wave[INPUTS[side]] - record.wave["vrail"]
+    before, after = np.interp([early, late], record.t, switch_voltage)
+    return (before - after) / (late - early)
 
 
 def switch_timing(record):
-    errors = {}
+    errors, slews, conduction = {}, {}, {}
     counts = []
     for side in SIDES:
         closures = record.switch_edges[side][0]
         cells = record.cells[side]
-        errors[side] = np.mean([turn_off_error(record, side, number) for number in range(1, len(cells))])
+        numbers = range(1, len(cells))
+        errors[side] = np.mean([turn_off_error(record, side, number) for number in numbers])
+        slews[side] = np.mean([turn_off_slew(record, side, number) for number in numbers])
+        conduction[side] = np.mean([np.subtract(*switch_pulse(record, side, number)[::-1]) for number in numbers])
         for start, end in zip(cells[:-1], cells[1:]):
             counts.append(np.count_nonzero((closures > start) & (closures <= end)))
-    return errors, counts
+    return errors, slews, conduction, counts
 
 
 def pulses(record):
     t, current = record.t, record.wave["iout"]
-    widths, heights = [], []
+    widths, heights = [], {side: [] for side in SIDES}
     for side in SIDES:
         for number, (start, end, peak) in enumerate(zip(*record.half_cycles[side], record.peaks[side]), 1):
             height = current[peak]
@@ -270,8 +297,8 @@ def pulses(record):
             t_left = np.interp(0.1 * height, current[[left, left + 1]], t[[left, left + 1]])
             t_right = np.interp(0.1 * height, current[[right, right - 1]], t[[right, right - 1]])
             widths.append(t_right - t_left)
-            heights.append(height)
-    return np.mean(widths), np.mean(heights)
+            heights[side].append(height)
+    return np.mean(widths), {side: np.mean(values) for side, values in heights.items()}
 
 
 def current_between(record):
@@ -287,7 +314,7 @@ def measure(wave, rload, crail):
     record = Record(wave)
     pce = power(record, rload, crail)
     ratios = reverse_ratios(record)
-    toff, closures = switch_timing(record)
+    toff, slew, conduction, closures = switch_timing(record)
     width, height = pulses(record)
     figures = {
         "pce_pct": pce,
@@ -303,10 +330,13 @@ def measure(wave, rload, crail):
         "closures_max": max(closures),
         "closures_min": min(closures),
         "pulse_width_ns": 1e9 * width,
-        "pulse_peak_ma": 1e3 * height,
+        "pulse_peak_ma": 1e3 * np.mean(list(height.values())),
         "i_between_ua": 1e6 * current_between(record),
         "cycles": len(record.rises) - 1,
     }
+    figures.update({f"ipeak_{side}_ma": 1e3 * height[side] for side in SIDES})
+    figures.update({f"toff_slew_{side}_mv_ns": 1e-6 * slew[side] for side in SIDES})
+    figures.update({f"conduction_{side}_ns": 1e9 * conduction[side] for side in SIDES})
     for name, value in figures.items():
         if not np.isfinite(value):
             raise MeasureError(f"{name} is not a number")
@@ -319,6 +349,7 @@ def measure_folder(folder):
     params = read_params(os.path.join(folder, "rect_params.txt"))
     wave_path = os.path.join(folder, "rect_wave.txt")
     wave = read_wave(wave_path)
+    check_span(wave_path, wave, params)
     try:
         figures = measure(wave, params["rload"], params["crail"])
     except MeasureError as error:

@@ -1,5 +1,5 @@
 module kaolect_cal #(
-  parameter int SETTLE_CYCLES = 16,
+  parameter int SETTLE_CYCLES = 64,
   parameter int BIT_CYCLES    = 4
 ) (
   input  logic       clk,
@@ -17,8 +17,7 @@ module kaolect_cal #(
 
   typedef enum logic [1:0] {
     SETTLE,
-    TRIM_A,
-    TRIM_B,
+    SEARCH,
     HOLD
   } phase_t;
 
@@ -44,10 +43,15 @@ module kaolect_cal #(
   assign bit_end = count == COUNT_WIDTH'(BIT_CYCLES - 1);
 
   // The decision for a bit is reversed as sampled at the last edge of its
-  // BIT_CYCLES cycles. The first cycle after a code change may still show the
-  // previous code's decision, so only the last edge counts. Only the code bit
+  // BIT_CYCLES cycles. The first cycle after a code or side change may still
+  // show the previous decision, so only the last edge counts. Only the code bit
   // under test samples reversed, so that flop is the synchroniser, with a whole
   // clock period to resolve.
+  //
+  // The sides take turns bit by bit (a3 b3 a2 b2 a1 b1 a0 b0). Each code
+  // always holds its kept bits and its next trial bit, so the side that is not
+  // sampled sits at the middle of its remaining range, within a code or two of
+  // its result by the last bits.
   always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
       phase     <= SETTLE;
@@ -63,41 +67,29 @@ module kaolect_cal #(
         SETTLE: begin
           if (settled) begin
             count     <= '0;
-            phase     <= TRIM_A;
+            phase     <= SEARCH;
             sample_en <= 1'b1;
             code_a    <= 4'b1000;
+            code_b    <= 4'b1000;
           end else begin
             count <= count + 1'b1;
           end
         end
 
-        TRIM_A: begin
+        SEARCH: begin
           if (bit_end) begin
-            count  <= '0;
-            code_a <= (code_a & ~(reversed ? probe : 4'b0000)) | (probe >> 1);
-            if (probe[0]) begin
-              phase  <= TRIM_B;
-              side   <= 1'b1;
-              code_b <= 4'b1000;
-              probe  <= 4'b1000;
+            count <= '0;
+            side  <= !side;
+            if (!side) begin
+              code_a <= (code_a & ~(reversed ? probe : 4'b0000)) | (probe >> 1);
             end else begin
-              probe <= probe >> 1;
-            end
-          end else begin
-            count <= count + 1'b1;
-          end
-        end
-
-        TRIM_B: begin
-          if (bit_end) begin
-            count  <= '0;
-            code_b <= (code_b & ~(reversed ? probe : 4'b0000)) | (probe >> 1);
-            if (probe[0]) begin
-              phase     <= HOLD;
-              sample_en <= 1'b0;
-              done      <= 1'b1;
-            end else begin
-              probe <= probe >> 1;
+              code_b <= (code_b & ~(reversed ? probe : 4'b0000)) | (probe >> 1);
+              probe  <= probe >> 1;
+              if (probe[0]) begin
+                phase     <= HOLD;
+                sample_en <= 1'b0;
+                done      <= 1'b1;
+              end
             end
           end else begin
             count <= count + 1'b1;

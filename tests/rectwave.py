@@ -7,12 +7,15 @@ NS = 1e-9
 RLOAD = 18e3
 CRAIL = 200e-12
 EDGE = 0.4 * NS
+COIL_PEAK = 9.5e-3
+SLEW_SPAN = (1.2, 0.2)
 
 # switch and pulse per half-cycle, in ns from its start: the gate closes at
 # close, iout dips for 2 ns, rises to a 1 ns flat top centred on peak, falls
-# through zero at zero and goes on falling until the gate opens at open
+# through zero at zero and goes on falling until the gate opens at open; the
+# coil current of the side is a sine that falls through zero at coil_zero
 SWITCH = dict(close=12.0, peak=18.0, zero=24.0, open=25.0, height=8e-3, dip=0.0, extra=(), extra_cycle=None,
-              gate_open=None)
+              gate_open=None, coil_zero=22.0)
 
 
 def switch(**changes):
@@ -64,6 +67,8 @@ def sparse_grid(cycles, side_a, side_b, steps=(0.7, 1.1, 0.9, 1.3)):
             for centre in (close, open_):
                 marks += [start + centre * NS - EDGE / 2, start + centre * NS + EDGE / 2]
         marks += list(start + (side["close"] + pulse_knots(side)[0]) * NS)
+        marks += [start + side["coil_zero"] * NS]
+        marks += [start + ((side["gate_open"] or side["open"]) - lead) * NS for lead in SLEW_SPAN]
     t = np.unique(marks)
     return t[(t >= 0) & (t <= length)]
 
@@ -79,8 +84,12 @@ def build(cycles=5, side_a=SWITCH, side_b=SWITCH, vpk=(2.2, 2.2), rail=(2.0, 2.0
 
     on = {"a": np.zeros_like(t), "b": np.zeros_like(t)}
     iout = np.zeros_like(t)
+    icoil = np.zeros_like(t)
     quiet = np.ones_like(t, dtype=bool)
     for name, side, start, intervals in half_cycles(cycles, side_a, side_b):
+        half = (t >= start) & (t < start + PERIOD / 2)
+        sign = 1 if name == "a" else -1
+        icoil[half] = sign * COIL_PEAK * np.sin(OMEGA * (start + side["coil_zero"] * NS - t[half]))
         for close, open_ in intervals:
             on[name] += ramp(t, start + close * NS) - ramp(t, start + open_ * NS)
             quiet &= (t < start + (close - 0.5) * NS) | (t > start + (open_ + 0.8) * NS)
@@ -98,6 +107,7 @@ def build(cycles=5, side_a=SWITCH, side_b=SWITCH, vpk=(2.2, 2.2), rail=(2.0, 2.0
         "ivdd": 12e-6 + 5e-6 * np.sin(3 * phase),
         "gate_a": vrail * (1 - on["a"]),
         "gate_b": vrail * (1 - on["b"]),
+        "icoil": icoil,
     }
 
 
@@ -115,6 +125,21 @@ def tail_charge(side):
     return 0.5 * -current_at_open(side) * (side["open"] - side["zero"]) * NS
 
 
+# expected turn-off figures of one side, from the shapes above
+def turn_off_error(side):
+    open_ = side["gate_open"] or side["open"]
+    if open_ >= side["zero"]:
+        return open_ - side["zero"]
+    return min(open_ - side["coil_zero"], 0.0)
+
+
+def turn_off_slew(side, vpk, rail, cycles):
+    open_ = side["gate_open"] or side["open"]
+    early, late = (OMEGA * (open_ - lead) * NS for lead in SLEW_SPAN)
+    rail_slope = (rail[1] - rail[0]) / (cycles * PERIOD)
+    return 1e-6 * (vpk / 2 * (np.sin(early) - np.sin(late)) / NS + rail_slope)
+
+
 def input_power(vpk, iin):
     return iin * (vpk[0] + vpk[1]) / 4
 
@@ -125,11 +150,16 @@ def output_power(rail, cycles, rload=RLOAD, crail=CRAIL):
     return load + stored
 
 
-def write(folder, wave, params="rload = 18000\ncrail = 2e-10\nvpk = 2.2\n"):
+def params_text(wave, vpk=2.2):
+    return (f"rload = 18000\ncrail = 2e-10\nvpk = {vpk}\n"
+            f"window_start = {wave['time'][0]:.8e}\nwindow_end = {wave['time'][-1]:.8e}\n")
+
+
+def write(folder, wave, params=None):
     # as wrdata prints them, with the columns in another order and one more
-    names = ["gate_b", "time", "iout", "vinp", "vinn", "vlogic", "vrail", "iinp", "iinn", "ivdd", "gate_a"]
+    names = ["gate_b", "time", "iout", "vinp", "vinn", "vlogic", "vrail", "iinp", "iinn", "ivdd", "gate_a", "icoil"]
     wave = {**wave, "vlogic": np.full_like(wave["time"], 1.2)}
     np.savetxt(folder / "rect_wave.txt", np.column_stack([wave[name] for name in names]), fmt="% .8e",
                header=" " + "  ".join(names), comments="")
-    (folder / "rect_params.txt").write_text(params)
+    (folder / "rect_params.txt").write_text(params_text(wave) if params is None else params)
     return folder

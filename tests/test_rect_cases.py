@@ -12,7 +12,8 @@ POST = TESTS.parent / "benches" / "rect_post.py"
 sys.path[:0] = [str(TESTS), str(CASES)]
 
 from make_rect_cases import CYCLES, RUNS  # noqa: E402
-from rectwave import NS, forward_charge, input_power, output_power, tail_charge  # noqa: E402
+from rectwave import (NS, forward_charge, input_power, output_power, tail_charge, turn_off_error,  # noqa: E402
+                      turn_off_slew)
 
 
 def post(name):
@@ -23,7 +24,7 @@ def post(name):
 # answers from the pulse shapes alone
 def expected(side_a, side_b, rail):
     sides = {"a": side_a, "b": side_b}
-    toff = {name: side["open"] - side["zero"] for name, side in sides.items()}
+    toff = {name: turn_off_error(side) for name, side in sides.items()}
     on, off = {}, {}
     for name, side in sides.items():
         forward = forward_charge(side)
@@ -43,6 +44,12 @@ def expected(side_a, side_b, rail):
         "closures_max": max(closures),
         "closures_min": min(closures),
         "cycles": CYCLES,
+        "ipeak_a_ma": 1e3 * side_a["height"],
+        "ipeak_b_ma": 1e3 * side_b["height"],
+        "conduction_a_ns": side_a["open"] - side_a["close"],
+        "conduction_b_ns": side_b["open"] - side_b["close"],
+        "toff_slew_a_mv_ns": turn_off_slew(side_a, 2.2, rail, CYCLES),
+        "toff_slew_b_mv_ns": turn_off_slew(side_b, 2.2, rail, CYCLES),
     }
 
 
@@ -69,9 +76,11 @@ def test_swapped_case_exchanges_unequal_sides():
 @pytest.mark.parametrize("name, message", [
     ("rect_missing_column", "rect_wave.txt: missing column gate_b"),
     ("rect_text_line", "rect_wave.txt line 101: not a number"),
-    ("rect_truncated", "rect_wave.txt line 201: 4 fields, header has 11"),
+    ("rect_truncated", "rect_wave.txt line 201: 4 fields, header has 12"),
+    ("rect_short", "rect_wave.txt: covers"),
     ("rect_no_params", "rect_params.txt: cannot read"),
     ("rect_no_vpk", "rect_params.txt: no vpk"),
+    ("rect_off_vpk", "input peak 2.2000 V is not within 1% of vpk 2.2500 V"),
 ])
 def test_damaged_case_fails_without_figures(name, message):
     run = post(name)

@@ -11,7 +11,7 @@ sys.path[:0] = [BENCHES, TESTS]
 
 from rectmeasure import MeasureError, Record, charges, measure, measure_folder  # noqa: E402
 from rectwave import (CRAIL, NS, PERIOD, RLOAD, SWITCH, build, forward_charge, switch,  # noqa: E402
-                      tail_charge, write)
+                      tail_charge, turn_off_error, turn_off_slew, write)
 
 
 # power, rail and input
@@ -101,13 +101,50 @@ def test_capacitive_current_while_off_is_not_reverse_charge():
 # switch timing and pulse shape
 
 
-@pytest.mark.parametrize("errors", [{"a": 1.5, "b": -2.0}, {"a": -1.2, "b": 0.7}], ids=["b worse", "a worse"])
-def test_turn_off_error_early_and_late(errors):
-    sides = {name: switch(open=SWITCH["zero"] + error) for name, error in errors.items()}
+# late: opening less the switch current's zero; early: opening less the coil
+# current's zero, which is the input's next peak
+@pytest.mark.parametrize("opens, expected", [
+    ({"a": 25.5, "b": 19.0}, {"a": 1.5, "b": -3.0}),
+    ({"a": 20.8, "b": 24.7}, {"a": -1.2, "b": 0.7}),
+], ids=["b worse", "a worse"])
+def test_turn_off_error_early_and_late(opens, expected):
+    sides = {name: switch(open=value) for name, value in opens.items()}
     figures = measure(build(side_a=sides["a"], side_b=sides["b"]), RLOAD, CRAIL)
-    assert figures["toff_error_a_ns"] == pytest.approx(errors["a"], abs=1e-3)
-    assert figures["toff_error_b_ns"] == pytest.approx(errors["b"], abs=1e-3)
-    assert figures["toff_error_ns"] == pytest.approx(max(errors.values(), key=abs), abs=1e-3)
+    for name, side in sides.items():
+        assert turn_off_error(side) == pytest.approx(expected[name])
+        assert figures[f"toff_error_{name}_ns"] == pytest.approx(expected[name], abs=1e-3)
+    assert figures["toff_error_ns"] == pytest.approx(max(expected.values(), key=abs), abs=1e-3)
+
+
+def test_early_turn_off_follows_the_coil_current():
+    side_a = switch(open=19.0, coil_zero=21.0)
+    side_b = switch(open=19.0, coil_zero=22.5)
+    figures = measure(build(side_a=side_a, side_b=side_b), RLOAD, CRAIL)
+    assert figures["toff_error_a_ns"] == pytest.approx(-2.0, abs=1e-3)
+    assert figures["toff_error_b_ns"] == pytest.approx(-3.5, abs=1e-3)
+
+
+# the coil current has reversed but the switch current has not: the input
+# peaks at the opening
+def test_opening_after_the_coil_current_reversed_reads_zero():
+    figures = measure(build(side_a=switch(open=23.0), side_b=switch(open=26.0)), RLOAD, CRAIL)
+    assert figures["toff_error_a_ns"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["toff_error_b_ns"] == pytest.approx(2.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", ["a larger", "b larger"])
+def test_slew_peak_and_conduction_per_side(order):
+    wide = switch(close=11.0, open=25.5, height=8e-3)
+    narrow = switch(close=13.0, open=20.0, height=5e-3)
+    sides = {"a": wide, "b": narrow} if order == "a larger" else {"a": narrow, "b": wide}
+    vpk, rail = (2.4, 2.0), (2.0, 2.1)
+    figures = measure(build(side_a=sides["a"], side_b=sides["b"], vpk=vpk, rail=rail), RLOAD, CRAIL)
+    for index, (name, side) in enumerate(sides.items()):
+        assert figures[f"ipeak_{name}_ma"] == pytest.approx(1e3 * side["height"], rel=1e-6)
+        assert figures[f"conduction_{name}_ns"] == pytest.approx(side["open"] - side["close"], abs=1e-3)
+        slew = turn_off_slew(side, vpk[index], rail, 5)
+        assert figures[f"toff_slew_{name}_mv_ns"] == pytest.approx(slew, rel=2e-3)
+    assert figures["toff_slew_a_mv_ns"] != pytest.approx(figures["toff_slew_b_mv_ns"], rel=0.1)
 
 
 @pytest.mark.parametrize("extra_a, extra_b, most, fewest", [
@@ -137,6 +174,7 @@ def test_pulse_width_and_peak():
     widths = [0.9 * (side["zero"] - side["close"] - 2) + 0.1 for side in (side_a, side_b)]
     assert figures["pulse_width_ns"] == pytest.approx(np.mean(widths), rel=1e-3)
     assert figures["pulse_peak_ma"] == pytest.approx(6, rel=1e-6)
+    assert (figures["ipeak_a_ma"], figures["ipeak_b_ma"]) == pytest.approx((8, 4), rel=1e-6)
 
 
 # failures and the command
@@ -150,7 +188,8 @@ def test_command_prints_every_figure(tmp_path):
     names = [line.split(" = ")[0] for line in run.stdout.splitlines()]
     assert names == ["pce_pct", "vrail_v", "vin_pk_v", "qrev_pct", "qrev_on_pct", "qrev_off_pct", "toff_error_ns",
                      "toff_error_a_ns", "toff_error_b_ns", "i_overhead_ua", "closures_max", "closures_min",
-                     "pulse_width_ns", "pulse_peak_ma", "i_between_ua", "cycles"]
+                     "pulse_width_ns", "pulse_peak_ma", "i_between_ua", "cycles", "ipeak_a_ma", "ipeak_b_ma",
+                     "toff_slew_a_mv_ns", "toff_slew_b_mv_ns", "conduction_a_ns", "conduction_b_ns"]
     assert "cycles = 5" in run.stdout.splitlines()
     figures = measure(build(), RLOAD, CRAIL)
     assert float(run.stdout.splitlines()[0].split(" = ")[1]) == pytest.approx(figures["pce_pct"], abs=1e-4)
@@ -163,6 +202,17 @@ def test_command_fails_without_figures(tmp_path):
     assert run.returncode == 1
     assert run.stdout == ""
     assert "rect_wave.txt" in run.stderr and "2 whole cycles" in run.stderr
+
+
+def edit_params(folder, old, new):
+    path = folder / "rect_params.txt"
+    path.write_text(path.read_text().replace(old, new))
+
+
+# a run stopped while writing can leave whole rows only
+def cut_rows(folder, count):
+    path = folder / "rect_wave.txt"
+    path.write_text("".join(path.read_text().splitlines(keepends=True)[:-count]))
 
 
 def garble(folder, change):
@@ -181,10 +231,13 @@ def garble(folder, change):
     (lambda folder: garble(folder, lambda line: line.replace("e", "x", 1)), r"rect_wave.txt line 201: not a number"),
     (lambda folder: garble(folder, lambda line: "1.0 2.0"), r"rect_wave.txt line 201: 2 fields"),
     (lambda folder: garble(folder, lambda line: " ".join(["nan"] + line.split()[1:])), r"NaN or infinite value"),
-    (lambda folder: (folder / "rect_params.txt").write_text("rload = 18000\ncrail = 2e-10\nvpk = 2.25\n"),
+    (lambda folder: edit_params(folder, "vpk = 2.2", "vpk = 2.25"),
      r"input peak 2.2000 V is not within 1% of vpk 2.2500 V"),
+    (lambda folder: edit_params(folder, "window_start", "start"), r"rect_params.txt: no window_start"),
+    (lambda folder: cut_rows(folder, 100), r"rect_wave.txt: covers .* the window is"),
     (lambda folder: (folder / "rect_wave.txt").write_bytes(b"time vinp\n\xff\xfe 1\n"), r"rect_wave.txt: not a text file"),
-], ids=["no wave", "no params", "no rload", "suffix", "empty", "text", "short row", "nan", "off vpk", "binary"])
+], ids=["no wave", "no params", "no rload", "suffix", "empty", "text", "short row", "nan", "off vpk", "binary",
+        "no window", "cut at a row"])
 def test_damaged_input_fails(tmp_path, damage, message):
     damage(write(tmp_path, build(cycles=3)))
     with pytest.raises(MeasureError, match=message):
@@ -207,10 +260,16 @@ def test_missing_column_fails(tmp_path):
 @pytest.mark.parametrize("wave, message", [
     (build(cycles=2), "2 whole cycles, at least 3 needed"),
     (build(side_b=switch(height=0.0, open=24.0)), "side b has no forward charge"),
-    (build(side_a=switch(gate_open=17.0)), "side a half-cycle 1: switch current does not fall"),
-], ids=["two cycles", "no forward charge", "rising at turn-off"])
+], ids=["two cycles", "no forward charge"])
 def test_measurement_that_cannot_run_fails(wave, message):
     with pytest.raises(MeasureError, match=message):
+        measure(wave, RLOAD, CRAIL)
+
+
+def test_coil_current_that_never_reverses_fails():
+    wave = build(side_a=switch(open=19.0))
+    wave["icoil"] = np.full_like(wave["time"], 1e-3)
+    with pytest.raises(MeasureError, match="side a half-cycle 1: coil current does not reach zero after turn-off"):
         measure(wave, RLOAD, CRAIL)
 
 

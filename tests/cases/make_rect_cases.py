@@ -8,9 +8,10 @@ from rectwave import build, sparse_grid, switch, write  # noqa: E402
 
 CYCLES = 3
 
-# side a opens early with the larger error and the deeper dip, side b opens
-# late with the smaller error, a short tail and a second closure
-EARLY = switch(open=22.6, dip=1e-3)
+# side a opens early, before its coil current reverses, with the larger error
+# and the deeper dip; side b opens late with the smaller error, a short tail
+# and a second closure
+EARLY = switch(open=20.6, dip=1e-3)
 LATE = switch(open=24.6, dip=0.2e-3, extra=[(4, 5)])
 
 RUNS = {
@@ -19,23 +20,24 @@ RUNS = {
     "rect_tail": dict(side_a=switch(open=24.7), side_b=switch(open=25.5), rail=(2.05, 2.0)),
 }
 
-PARAMS = "rload = 18000\ncrail = 2e-10\nvpk = 2.2\n"
-
 
 def make_run(folder, side_a, side_b, rail):
     folder.mkdir(parents=True, exist_ok=True)
     t = sparse_grid(CYCLES, side_a, side_b)
-    write(folder, build(CYCLES, side_a, side_b, rail=rail, t=t), PARAMS)
+    write(folder, build(CYCLES, side_a, side_b, rail=rail, t=t))
 
 
-def damage(source, folder, change_wave=None, params=PARAMS):
+def damage(source, folder, change_wave=None, change_params=None):
     folder.mkdir(parents=True, exist_ok=True)
     lines = (source / "rect_wave.txt").read_text().splitlines(keepends=True)
     (folder / "rect_wave.txt").write_text("".join(change_wave(lines) if change_wave else lines))
-    if params is None:
+    text = (source / "rect_params.txt").read_text()
+    if change_params:
+        text = change_params(text)
+    if text is None:
         (folder / "rect_params.txt").unlink(missing_ok=True)
     else:
-        (folder / "rect_params.txt").write_text(params)
+        (folder / "rect_params.txt").write_text(text)
 
 
 # gate_b is the first column as written
@@ -53,6 +55,11 @@ def truncate(lines):
     return lines[:200] + [lines[200][:60]]
 
 
+# cut at a row boundary, which parses
+def drop_rows(lines):
+    return lines[:200]
+
+
 def main():
     root = Path(sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__file__)))
     for name, run in RUNS.items():
@@ -62,8 +69,10 @@ def main():
     damage(clean, root / "rect_missing_column", drop_gate_b)
     damage(clean, root / "rect_text_line", text_line)
     damage(clean, root / "rect_truncated", truncate)
-    damage(clean, root / "rect_no_params", params=None)
-    damage(clean, root / "rect_no_vpk", params="rload = 18000\ncrail = 2e-10\n")
+    damage(clean, root / "rect_short", drop_rows)
+    damage(clean, root / "rect_no_params", change_params=lambda text: None)
+    damage(clean, root / "rect_no_vpk", change_params=lambda text: text.replace("vpk = 2.2\n", ""))
+    damage(clean, root / "rect_off_vpk", change_params=lambda text: text.replace("vpk = 2.2\n", "vpk = 2.25\n"))
 
 
 if __name__ == "__main__":
