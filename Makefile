@@ -5,7 +5,7 @@ COSIM_LIB := build/kaolect_cal_cosim.so
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: cosim lint test signoff check rect crossings mismatch clean
+.PHONY: cosim lint test signoff check rect crossings mismatch pathbench clean
 
 cosim: $(COSIM_LIB)
 
@@ -43,9 +43,14 @@ crossings:
 	signoff sim $(CROSSINGS) shift --corner slow_cold,ss_bcs,ff_wcs --out build/crossings_shift
 
 # outside CI: the whole circuit with four fixed-seed mismatch draws at tt and
-# ss_hot; results are recorded in doc/mismatch.rst
+# ss_hot
 mismatch: cosim
 	signoff sim signoff/mismatch/kaolect_mismatch.toml rect --corner tt,ss_hot --out build/mismatch
+
+# outside CI: both paths at fixed codes on the steady field, 18 and 180 kOhm
+pathbench:
+	signoff sim signoff/path/kaolect_path.toml path --corner tt --out build/pathbench
+	signoff sim signoff/path/kaolect_path.toml path --corner tt --at rload=180000 --out build/pathbench180
 
 lint:
 	verilator --lint-only -Wall --top-module kaolect_cal rtl/kaolect_cal.sv

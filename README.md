@@ -80,7 +80,7 @@ The search logic (`rtl/kaolect_cal.sv`) sits outside the analog top level and co
 |---|---|---|
 | kaolect | `ip/kaolect.spice` | top level |
 | rect_nmos | `ip/rect_nmos.spice` | cross-coupled NMOS pair |
-| path | `ip/path.spice` | PMOS switch, window-biased common-gate comparator, 4-bit current DAC, minimum on-time, lockout latch, inverter driver |
+| path | `ip/path.spice` | PMOS switch, window-biased common-gate comparator with a switched source resistor for the turn-on offset, 4-bit current DAC, minimum on-time, lockout latch, break-before-make driver |
 | bias_ref | `ip/bias_ref.spice` | beta multiplier on rppd with its start-up leg, bias outputs, vref and ready |
 | por | `ip/por.spice` | rail detector on an rhigh divider with hysteresis, released only after vlogic is up |
 | latch | `ip/latch.spice` | side select, strobe from the selected turn-off edge, StrongARM latch and hold |
@@ -93,8 +93,9 @@ The search logic (`rtl/kaolect_cal.sv`) sits outside the analog top level and co
 
 | Testbench | Deck | What it shows |
 |---|---|---|
-| rect | `benches/rect.sp` | the whole circuit with the search logic from field onset to steady state; `benches/rect_post.py` measures the last 3 us |
+| rect | `benches/rect.sp` | the whole circuit with the search logic from field onset to steady state, the field set per corner and held through the search, then servoed; `benches/rect_post.py` measures the last 2 us |
 | cmp | `benches/cmp.sp` | the reference and both paths on a stiff rail, every code once, each input driven through a whole conduction hump |
+| path | `benches/path.sp` | both paths at fixed codes on the steady coil field with rect_nmos, the reference and the loaded rail (outside CI, `make pathbench`) |
 | ref | `benches/ref.sp` | the reference with its loads on a slow rail ramp |
 | supply | `benches/supply.sp` | the regulator with the reference over rail ramps and load steps, and its loop gain |
 | por | `benches/por.sp` | the power-on reset on slow rail ramps both ways |
