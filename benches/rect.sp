@@ -169,6 +169,18 @@ meas tran vrail_search_end_v avg v(rail) from=$&t_done_lead to=$&t_done
 let vrail_start_ratio = vrail_search_start_v/vrail_final_v
 let vrail_end_ratio = vrail_search_end_v/vrail_final_v
 
+* first entry of the rail into 3% of its final value, for sizing the
+* settling count
+let rail_band = 0.97*vrail_final_v
+let t_rail_band = -1
+meas tran t_rail_band when v(rail)=$&rail_band rise=1
+if t_rail_band lt 0
+  echo "rect: the rail never came within 3% of its final value"
+  quit 1
+end
+let t_rail_band_us = 1e6*t_rail_band
+let t_search_us = 1e6*t_search
+
 * codes kept by the search
 let code_a = 0
 let code_b = 0
@@ -191,6 +203,8 @@ echo "vrail_search_start_v = $&vrail_search_start_v"
 echo "vrail_search_end_v = $&vrail_search_end_v"
 echo "vrail_start_ratio = $&vrail_start_ratio"
 echo "vrail_end_ratio = $&vrail_end_ratio"
+echo "t_search_us = $&t_search_us"
+echo "t_rail_band_us = $&t_rail_band_us"
 echo "emf_v = $&emf_final"
 echo "emf_start_v = $&emf_start_value"
 echo "field_ratio = $&field_ratio"

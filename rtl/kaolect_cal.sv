@@ -48,6 +48,10 @@ module kaolect_cal #(
   // under test samples reversed, so that flop is the synchroniser, with a whole
   // clock period to resolve.
   //
+  // Both codes go to mid-scale on the first clock after reset, so the rail
+  // settles at the first trial code rather than at the power-on code 0, whose
+  // early turn-off holds the rail about 4% low at tt.
+  //
   // The sides take turns bit by bit (a3 b3 a2 b2 a1 b1 a0 b0). Each code
   // always holds its kept bits and its next trial bit, so the side that is not
   // sampled sits at the middle of its remaining range, within a code or two of
@@ -65,12 +69,12 @@ module kaolect_cal #(
     end else begin
       case (phase)
         SETTLE: begin
+          code_a <= 4'b1000;
+          code_b <= 4'b1000;
           if (settled) begin
             count     <= '0;
             phase     <= SEARCH;
             sample_en <= 1'b1;
-            code_a    <= 4'b1000;
-            code_b    <= 4'b1000;
           end else begin
             count <= count + 1'b1;
           end
