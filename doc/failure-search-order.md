@@ -12,6 +12,6 @@ Code 0 opens the switch at the end of the blanking time, which leaves charge in 
 
 The search interleaves the sides bit by bit (a3 b3 a2 b2 a1 b1 a0 b0). Each code always holds its kept bits and its next trial bit, so the side that is not being sampled sits at the middle of its remaining range and is within a code of its result when the last bits are decided. The settling count is 64 cycles (4.7 us), and the search takes 32 cycles (2.4 us) after it.
 
-With code 0 held through the settling count, the rail still started the search 3.7% below its final value at tt (1.951 V against 2.025 V). It had settled, but at the power-on code, whose early turn-off delivers less charge. Both codes now go to mid-scale on the first clock after reset, so the rail settles at the first trial code. The power-on code forced by the level shifters while por_n is low stays at 0.
+With code 0 held through the settling count, the rail still started the search 3.7% below its final value at tt (1.951 V against 2.025 V). It had settled, but at the power-on code, whose early turn-off delivers less charge. Both codes now go to mid-scale on the first clock after reset, so the rail settles at the first trial code. The power-on code forced by the level shifters while por_n is low stays at 0. The mid-scale settling has been checked in a logic simulation of the search alone (every pair of boundary codes is found, in 97 clock cycles), not yet in a whole-circuit run.
 
 Every circuit figure in this note comes from the schematic, from the rect runs at tt named above (the first whole circuit, and the present netlist at 2.2 V peak and 18 kOhm with the interleaved search and code 0 through the settling count).
