@@ -222,10 +222,14 @@ the current netlist named in the README's results; a row still open stands in
      - 2.8 V runs stopped with a time step too small, one tt run took 40
        minutes of CPU, and toff_error_ns was an extrapolation.
      - serious
-     - The cause of the stops is looked for by cutting the failing deck
-       down; toff_error_ns is measured from the switch opening to the
-       input's next peak (early) or from the current zero to the opening
-       (late).
+     - The failing deck was cut down. The stop stays with the logic
+       replaced by fixed codes, with the testbench's behavioural sources
+       off and with ideal resistors, so it lies in the transistor or
+       capacitor models, and it was not found further. Runs of the
+       redesigned path at reltol 1e-4 and a 0.45 ns step run through at
+       2.2 and 2.8 V. toff_error_ns is measured from the switch opening
+       to the input's next peak (early) or from the current zero to the
+       opening (late).
      - ``rect`` prints cpu_s; tests of the turn-off measurement with known
        answers of both signs.
    * - 17

@@ -4,12 +4,34 @@
 
 To bring one rect run under 15 minutes of CPU, it was tried with `reltol` of 1e-3 and 2e-4 and maximum steps of 1 and 2 ns. Every such run stopped with `timestep too small` between 1.8 and 3.8 us, around the time the paths are enabled and the switches close for the first time.
 
+The same holds for the redesigned path. Decks made by `signoff sim signoff/kaolect.toml rect --corner tt` and run directly by ngspice (KLU solver, 14.5 us) stopped as follows. The trtol setting was made through `xtrtol`, since ngspice otherwise overrides it when XSPICE devices are present.
+
+| Tolerance | Maximum step | vpk | Stop |
+|---|---|---|---|
+| 1e-3 | 0.45 ns | 2.2 V | 3.368 us |
+| 1e-3 | 1 ns | 2.2 V | 2.174 us |
+| 1e-3 | 1 ns | 2.8 V | 1.549 us |
+| 1e-4 | 1 ns | 2.2 V | 5.146 us |
+| 1e-4 | 2 ns | 2.2 V | 6.646 us |
+| 1e-4, trtol 20 | 0.45 ns | 2.2 V | 6.489 us |
+| 1e-4, trtol 20 | 0.45 ns | 2.8 V | 2.285 us |
+| 1e-4 | 0.45 ns | 2.2 V | none, 1870 s of CPU |
+| 1e-4 | 0.45 ns | 2.8 V | none, 2179 s of CPU |
+
 ## Cause
 
-At a switch closure the PSP models of the 55 um switch and of its driver change their charge by large amounts within a few picoseconds. With the looser tolerance the step control accepts a large step before the edge and then cannot find a step that converges through it.
+At a switch closure the PSP models of the 55 um switch and of its driver change their charge by large amounts within a few picoseconds, and the step control must follow them. The stop itself is not a slow convergence. The step is cut to one eighth of the smallest step ngspice allows (1e-11 of the maximum step) and still fails, and in the cmp testbench the solution was found to be NaN at such a stop. The following were ruled out on the deck that stops at 2.174 us, each run to 8 us:
+
+| Change | Stop |
+|---|---|
+| search logic replaced by fixed codes (no XSPICE instance) | 2.174 us, `trouble with node "emf_p"` |
+| peak detector and field servo of the testbench switched off | 2.313 us |
+| every rppd and rhigh replaced by an ideal resistor of its nominal value | 2.387 us |
+
+So neither the co-simulated logic, nor the testbench's behavioural sources, nor the r3_cmc resistor model carries the fault. What is left are the PSP devices and the capacitor models, and the evaluation that first returns NaN has not been found.
 
 ## Fix
 
-The configuration keeps `method=gear reltol=1e-4` and the testbench a maximum step of 0.5 ns. A run of 16 us then takes about 20 to 25 minutes of CPU, which is above the 15 minutes planned. The run prints its own CPU time (`cpu_s`), and the excess stands on the pending list.
+None yet. The configuration keeps `method=gear reltol=1e-4` and the testbench a maximum step of 0.45 ns, with which every run of the redesigned path made so far has run through. One rect run then takes 31 to 36 minutes of CPU with seven other runs alongside, above the 15 minutes planned. The run prints its own CPU time (`cpu_s`), and the excess stands on the pending list.
 
 Every circuit figure in this note comes from the schematic (no block is drawn and no model exists yet), in the runs named above.
