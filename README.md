@@ -17,32 +17,77 @@ Kaolect is a self-calibrating full-wave active rectifier for IHP SG13G2, built o
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), at the typical corner (tt, 27 C, 2.2 V peak, 18 kOhm), from the run named beside it. The model and an extracted layout do not exist yet. Rows that are not met stand in `signoff/pending` with their best figure.
+Every figure below comes from the schematic. No block is drawn yet, and the behavioural model does not exist yet. Rows that are not met stand in `signoff/pending` with their best figure.
 
-| Figure | Value | Limit | Run |
+### Whole circuit
+
+The whole circuit (`rect`, 2.2 V peak, 18 kOhm, start-up search in co-simulation, last 2 us of 14.5 us) at the four locked corners. Each column is one run of the deck that `signoff sim signoff/kaolect.toml rect --corner CORNER` writes for this tree, run by ngspice in its own folder and measured by `benches/rect_post.py`. The sign-off run of the same tree makes the same decks.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| PCE (`pce_pct`) | 69.95 % | 71.78 % | 68.73 % | 67.74 % | at least 65 % on the extracted paths (pce) |
+| Rail (`vrail_v`) | 2.039 V | 2.037 V | 2.000 V | 2.040 V | at least 1.8 V |
+| Input peak (`vin_pk_v`) | 2.200 V | 2.203 V | 2.202 V | 2.199 V | within 1 % of 2.2 V |
+| Reverse charge (`qrev_pct`) | 0.000 % | 0.000 % | 0.000 % | 0.000 % | at most 5 % |
+| Start-up and search done (`t_ready_us`) | 10.42 us | 11.54 us | 10.95 us | 9.82 us | at most 12 us |
+| Reference within 10 % (`t_ref_us`) | 2.30 us | 2.35 us | 2.05 us | 1.89 us | at most 12 us |
+| Reset held with vlogic in range (`reset_hold_ns`) | 297 ns | 897 ns | 1160 ns | 795 ns | at least 147 ns |
+| Overhead current (`i_overhead_ua`) | 31.6 uA | 27.6 uA | 29.2 uA | 36.1 uA | at most 24 uA at tt (not met) |
+| Codes kept, a and b | 4, 4 | 0, 0 | 0, 0 | 8, 7 | printed |
+| Closures in a half-cycle, most and least | 1, 1 | 1, 1 | 1, 1 | 1, 1 | exactly 1 |
+| Turn-off error (`toff_error_ns`) | 0.0 ns | 0.0 ns | 0.0 ns | 0.0 ns | printed |
+| Peak switch current, a and b | 1.083, 1.087 mA | 1.050, 1.053 mA | 1.014, 1.017 mA | 1.101, 1.083 mA | printed |
+| Turn-off slew, a and b | 26.2, 26.5 mV/ns | 31.3, 31.6 mV/ns | 28.5, 29.0 mV/ns | 27.5, 21.6 mV/ns | printed |
+| Start field over final field (`field_ratio`) | 0.993 | 1.009 | 1.007 | 0.996 | within 3 % |
+| CPU time (`cpu_s`) | 1871 s | 2229 s | 2033 s | 2189 s | 15 minutes planned (not met) |
+
+A turn-off error of 0.0 ns means that the switch opened after the coil current had reversed and before the switch current crossed zero. At both ss corners the search ends at code 0, the early end of the trim range, while no reverse charge is measured. At tt and 2.8 V peak the same testbench gives 65.84 % PCE, a 2.618 V rail, codes 5 and 5 and 2179 s of CPU. Every run was made with seven other simulations on the machine.
+
+### Current budget
+
+From the tt run above, repeated with a 0 V sense source on each block's supply and averaged over the last 2 us.
+
+| Block | Current |
+|---|---|
+| path a | 14.17 uA |
+| path b | 14.15 uA |
+| bias_ref | 1.97 uA |
+| por | 0.45 uA |
+| logic_supply, with the search logic and shift_down | 0.76 uA |
+| latch | 0.004 uA |
+| shift_up, ten of them | under 0.001 uA |
+| total | 31.5 uA |
+
+In the path testbench (`make pathbench`, tt, code 7, rail 1.83 V) a path draws 10.3 uA, of which the driver takes 4.1 uA, the comparator with its DAC 3.1 uA, the decision and state gates 2.0 uA, the window 0.6 uA and the blanking with the lockout 0.6 uA. The paths draw more in the whole circuit because its rail sits 0.2 V higher.
+
+### Mismatch in the whole circuit
+
+`make mismatch` runs rect with four fixed-seed mismatch draws at tt and at ss_hot. The runs and their figures are in `doc/mismatch.rst`.
+
+### Block testbenches
+
+Each from `signoff sim signoff/kaolect.toml BENCH --corner tt --samples 0`.
+
+| Figure | Value | Limit | Testbench |
 |---|---|---|---|
-| PCE, 2.2 V peak, 18 kOhm (`rect.pce_pct`) | 67.97 % | at least 65 % (function_tt) | rect, tt |
-| Rail (`rect.vrail_v`) | 2.014 V | at least 1.8 V | rect, tt |
-| Reverse charge after calibration (`rect.qrev_pct`) | 0.004 % | at most 5 % | rect, tt |
-| Start-up and search finished (`rect.t_ready_us`) | 6.88 us | at most 12 us | rect, tt |
-| Reference within 10 % (`rect.t_ref_us`) | 2.34 us | at most 12 us | rect, tt |
-| Overhead current (`rect.i_overhead_ua`) | 35.2 uA (not met) | at most 24 uA | rect, tt |
-| Turn-off error after calibration (`rect.toff_error_ns`) | -35.1 ns (a), -8.1 ns (b) | printed | rect, tt |
-| Codes kept by the search (a, b) | 9, 11 | printed | rect, tt |
-| Reset held with vlogic in range (`rect.reset_hold_ns`) | 249 ns | at least 147 ns | rect, tt |
-| CPU time of one rect run (`rect.cpu_s`) | 1927 s, with seven other runs alongside | 15 minutes planned | rect, tt |
-| Zero-current code, paths a and b (`cmp.code_zero_min`, `max`) | 7.17, 7.20 | 1 to 14 | cmp, tt, nominal draw |
-| Threshold step per code (`cmp.step_min_mv`, `max`) | 5.8 to 12.1 mV | above 0 | cmp, tt |
-| Earliest turn-on after the rail crossing (`cmp.ton_error_min_ns`) | 2.76 ns | at least 0 | cmp, tt |
-| Decision to gate delay (`cmp.driver_delay_ns`) | 1.46 ns | printed | cmp, tt |
-| vlogic over rail ramps and load steps (`supply.vlogic_min_v`, `max`) | 1.141 to 1.259 V | 1.08 to 1.32 V | supply, tt |
-| Regulator phase margin (`supply.phase_margin_deg`) | 76.1 deg | at least 45 deg | supply, tt |
-| Reference current and vref (`ref.iref_ua`, `ref.vref_v`) | 0.124 uA, 0.602 V | started = 1 | ref, tt |
-| Power-on release, rising and falling (`por.rise_v`, `por.fall_v`) | 1.492 V, 1.405 V | at most 1.6 V, at least 1.35 V | por, tt |
-| Latch offset and decision time (`latch.offset_mv`, `latch.decision_ns`) | 0.44 mV, 2.67 ns | printed | latch, tt, nominal draw |
-| Clock slicer current, running and stopped (`shift.slicer_current_na`, `shift.slicer_stopped_na`) | 157 nA, 0.02 nA | printed | shift, tt |
+| vlogic over rail ramps and load steps (`vlogic_min_v`, `vlogic_max_v`) | 1.141 to 1.259 V | 1.08 to 1.32 V | supply |
+| Regulator phase margin (`phase_margin_deg`) | 76.1 deg | at least 45 deg | supply |
+| Reference current and vref (`iref_ua`, `vref_v`) | 0.124 uA, 0.602 V | started = 1 | ref |
+| Power-on release, rising and falling (`rise_v`, `fall_v`) | 1.492 V, 1.405 V | at most 1.6 V, at least 1.35 V | por |
+| Latch offset and decision time (`offset_mv`, `decision_ns`) | 0.44 mV, 2.67 ns | printed | latch |
+| Latch current while strobing (`i_strobing_ua`) | 2.79 uA | printed | latch |
 
-The rect figures come from `signoff sim signoff/kaolect.toml rect --corner tt,ss_cold,ss_hot,ff_hot --at vpk=2.2` on a copy of this tree with the same files, the others from `signoff sim signoff/kaolect.toml BENCH --corner tt` with the same netlists as the sign-off run. Over the corners and mismatch draws the design is not closed yet: the comparator pair's mismatch spreads the zero-current code over the whole trim range, the whole-circuit runs at some corners stop with a time step too small, and the other open rows are in `signoff/pending` with their best figures.
+The cmp testbench in CI still holds the rail at the corner supply. Its figures and the crossings are on the pending list and in `doc/crossings.rst`.
+
+### Open rows
+
+`signoff/pending` holds every open row with its best figure. In short:
+
+- PCE is met on the schematic at every corner but is specified on the extracted paths, which are not drawn. The margin for the drawn paths is short of the 70 % aimed for.
+- The overhead current is 31.6 uA against 24 uA at tt, and each path 14.2 uA against 7.5 uA.
+- The trim range and the DAC step still come from the cmp testbench on a held rail, which stops at ss_hot, and the turn-on prompt row waits for the testbench that prints it. The turn-on error is 1.8 to 2.4 ns in the path testbench against 1.0 ns.
+- One rect run takes 31 to 37 minutes of CPU against 15, because every looser tolerance stops with a time step too small, so the whole of CI takes about an hour.
+- The behavioural model, the logic testbench and flow, the drawn paths, the datasheet and their faults are not built yet.
 
 ## Set-up and use
 
