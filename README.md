@@ -139,7 +139,7 @@ The search logic (`rtl/kaolect_cal.sv`) sits outside the analog top level and co
 | Testbench | Deck | What it shows |
 |---|---|---|
 | rect | `benches/rect.sp` | the whole circuit with the search logic from field onset to steady state, the field set per corner and held through the search, then servoed; `benches/rect_post.py` measures the last 2 us |
-| cmp | `benches/cmp.sp` | the reference and both paths on a stiff rail, every code once, each input driven through a whole conduction hump |
+| cmp | `benches/cmp.sp` | the reference and both paths on the coil, rect_nmos and the 200 pF rail of the whole circuit, with the per-corner field; all 16 codes at 18 kOhm, and at 180 kOhm the codes from 8 above the 18 kOhm zero-current code down to the zero |
 | path | `benches/path.sp` | both paths at fixed codes on the steady coil field with rect_nmos, the reference and the loaded rail (outside CI, `make pathbench`) |
 | ref | `benches/ref.sp` | the reference with its loads on a slow rail ramp |
 | supply | `benches/supply.sp` | the regulator with the reference over rail ramps and load steps, and its loop gain |
