@@ -62,7 +62,7 @@ In the path testbench (`make pathbench`, tt, code 7, rail 1.83 V) a path draws 1
 
 ### Mismatch in the whole circuit
 
-`make mismatch` runs rect with four fixed-seed mismatch draws at tt and at ss_hot. The runs and their figures are in `doc/mismatch.rst`.
+`make mismatch` runs rect with four fixed-seed mismatch draws at tt and at ss_hot. Seven of the eight draws calibrate, with PCE from 67.96 to 71.09 % and no reverse charge. The first tt draw stopped with a time step too small inside the measurement window. The runs and their figures are in `doc/mismatch.rst`.
 
 ### Block testbenches
 
