@@ -77,7 +77,21 @@ Each from `signoff sim signoff/kaolect.toml BENCH --corner tt --samples 0`.
 | Latch offset and decision time (`offset_mv`, `decision_ns`) | 0.44 mV, 2.67 ns | printed | latch |
 | Latch current while strobing (`i_strobing_ua`) | 2.79 uA | printed | latch |
 
-The cmp testbench in CI still holds the rail at the corner supply. Its figures and the crossings are on the pending list and in `doc/crossings.rst`.
+### Paths
+
+The cmp testbench puts the reference and both paths on the coil, rect_nmos and the rail of the whole circuit, and steps the trim codes at 18 and 180 kOhm. The figures come from `signoff sim signoff/kaolect.toml cmp --corner tt,ss_cold,ss_hot,ff_hot`, which runs the nominal draw and 12 mismatch draws at each corner with the same decks as the sign-off run.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| Threshold step, smallest (`step_min_mv`, nominal) | 18.98 mV | 11.71 mV | 14.20 mV | 16.00 mV | above 0 (dac_monotone) |
+| Earliest closure after the rail crossing (`ton_error_min_ns`, nominal) | 1.44 ns | 1.74 ns | 2.09 ns | 1.05 ns | at least 0 (turn_on_late) |
+| Latest closure after the rail crossing (`ton_error_max_ns`, nominal) | 2.19 ns | 2.49 ns | 2.89 ns | 1.91 ns | at most 1.0 ns at tt (not met) |
+| Zero-current code, lowest of the draws (`code_zero_min`) | 0 | 0 | 0 | 6.24 | at least 1 (not met) |
+| Zero-current code, highest of the draws (`code_zero_max`) | 11.79 | 8.68 | 8.27 | 12.33 | at most 14 |
+| Draws with a figure | 12 of 12 | 10 of 12 | 11 of 12 | 6 of 12 | every draw |
+| Threshold at the power-on code over the draws (`threshold_mid_mv`) | 112 to 167 mV | 54 to 142 mV | 84 to 167 mV | 160 to 177 mV | printed |
+
+The draws without a figure stop because the input peak leaves its band during the sweep. At tt the nominal draw's 18 kOhm sweep reads every code as blanked, which is a fault of the testbench's blanking test and stands on the pending list. The crossings are recorded in `doc/crossings.rst`.
 
 ### Open rows
 
@@ -85,7 +99,8 @@ The cmp testbench in CI still holds the rail at the corner supply. Its figures a
 
 - PCE is met on the schematic at every corner but is specified on the extracted paths, which are not drawn. The margin for the drawn paths is short of the 70 % aimed for.
 - The overhead current is 31.6 uA against 24 uA at tt, and each path 14.2 uA against 7.5 uA.
-- The trim range and the DAC step still come from the cmp testbench on a held rail, which stops at ss_hot, and the turn-on prompt row waits for the testbench that prints it. The turn-on error is 1.8 to 2.4 ns in the path testbench against 1.0 ns.
+- The trim range is not met. The zero-current code reaches 0 at tt, ss_cold and ss_hot over the 12 draws, and 9 of the 48 cmp draws give no figure.
+- The switch closes 2.19 ns after the rail crossing at tt against 1.0 ns (turn_on_prompt).
 - One rect run takes 31 to 37 minutes of CPU against 15, because every looser tolerance stops with a time step too small, so the whole of CI takes about an hour.
 - The behavioural model, the logic testbench and flow, the drawn paths, the datasheet and their faults are not built yet.
 
