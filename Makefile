@@ -36,10 +36,13 @@ rect: cosim
 
 # outside CI: each block's shortest testbench at the crossings that the locked
 # corners leave out (the shift testbench sets its own rails, so it skips the
-# low-rail corner); results are recorded in doc/crossings.rst
+# low-rail corner, and the cmp testbench makes its rail from the coil, so it
+# takes the 2.0 V peak without the low rail); results are recorded in
+# doc/crossings.rst
 CROSSINGS := signoff/crossings/kaolect_crossings.toml
 crossings:
-	signoff sim $(CROSSINGS) cmp ref supply por latch --corner slow_cold,fast_hot_low,ss_bcs,ff_wcs --samples 0 --out build/crossings
+	signoff sim $(CROSSINGS) ref supply por latch --corner slow_cold,fast_hot_low,ss_bcs,ff_wcs --samples 0 --out build/crossings
+	signoff sim $(CROSSINGS) cmp --corner slow_cold,fast_hot_2v0,ss_bcs,ff_wcs --samples 0 --out build/crossings_cmp
 	signoff sim $(CROSSINGS) shift --corner slow_cold,ss_bcs,ff_wcs --out build/crossings_shift
 
 # outside CI: the whole circuit with four fixed-seed mismatch draws at tt and

@@ -53,7 +53,9 @@ chold held 0 1p
 * the sampled peak is vpk, while the field moves until the holding source
 * delivers no charge over a cycle. A servo from the peak to the field has
 * almost no gain while the rail is held. From the sweep on the rail is free
-* and a servo of about 8 cycles holds the peak.
+* and a proportional and integral servo of about 2 cycles holds the peak:
+* the codes that open early leave energy in the tank, and an integral servo
+* of about 8 cycles let the peak climb 3.5% above vpk at the ss corners.
 brail_hold 0 rail i=(time < {t_sweep})*(v(rail_set) - v(rail))
 brail_set 0 rail_set i=1p*9e6*({vpk} - v(held))*(time < {t_sweep})
 crail_set rail_set 0 1p
@@ -68,10 +70,11 @@ chold_mean hold_mean 0 1p
 
 * field loop: proportional and integral, with its zero on the loaded tank's
 * time constant of about 4 cycles. The last average is held through the
-* sweep, so that the field does not step when the rail is let go.
-bfield_int 0 field_int i=1p*((time < {t_sweep}) ? 3.4e6*v(hold_mean) : 2e6*({vpk} - v(held)))
+* sweep, so that the field does not step when the rail is let go. In the
+* sweep the peak servo has the same zero (1.8 = 6e6 x 300 ns).
+bfield_int 0 field_int i=1p*((time < {t_sweep}) ? 3.4e6*v(hold_mean) : 6e6*({vpk} - v(held)))
 cfield_int field_int 0 1p
-bfield field 0 v=v(field_int) + v(hold_mean)
+bfield field 0 v=v(field_int) + v(hold_mean) + (time >= {t_sweep})*1.8*({vpk} - v(held))
 
 * reference with its other loads
 xref rail 0 ibias_a ibias_b ibias_l ibias_p ibias_s vref ready bias_ref
@@ -139,6 +142,7 @@ let light_top = 15
 let measured = 0
 let timed = 0
 let stepped = 0
+let light_open = 0
 
 let section = 0
 foreach load heavy light
@@ -216,9 +220,12 @@ foreach load heavy light
     end
     delete all
     let t_stop = t_sweep + (code_high - first + 1)*period + 1e-9
+    * the 180 kOhm load then gives no figure, but the 18 kOhm sweep was
+    * measured in full: its own figures are printed, those over both loads not
     if first eq code_high & code_high lt 15
-      echo "cmp: both sides open with forward current left at the first light-load code $&code_high, so the zero-current code lies above the sweep"
-      quit 1
+      echo "cmp: both sides open with forward current left at the first light-load code $&code_high, so the zero-current code lies above the sweep; the light load is not measured, and the figures over both loads are not printed"
+      let light_open = 1
+      break
     end
   end
   set runplot = $curplot
@@ -418,13 +425,16 @@ foreach load heavy light
   * threshold no longer follows the code. Either switch leaves charge in the
   * tank for the next humps, so a code counts only if neither side was
   * blanked or topped in its cycle or the one before (code k + 1).
+  * A decision read less than 0.5 ns before the opening cannot have opened
+  * the switch (the driver alone takes about 1.4 ns): that code is not
+  * measured, counts as blanked, and stays out of the delay base.
   let delay_base = 1e9
   let k = first
   while k le code_high
-    if lead_a[k] ge 0.5
+    if lead_a[k] ge 0.5 & delay_a[k] ge 0.5
       let delay_base = min(delay_base, delay_a[k])
     end
-    if lead_b[k] ge 0.5
+    if lead_b[k] ge 0.5 & delay_b[k] ge 0.5
       let delay_base = min(delay_base, delay_b[k])
     end
     let k = k + 1
@@ -436,7 +446,7 @@ foreach load heavy light
     let blanked[k] = 0
     let topped[k] = 0
     if k ge first & k le code_high
-      let blanked[k] = (lead_a[k] lt 0.5) | (lead_b[k] lt 0.5) | (delay_a[k] gt delay_base + 1) | (delay_b[k] gt delay_base + 1)
+      let blanked[k] = (lead_a[k] lt 0.5) | (lead_b[k] lt 0.5) | (delay_a[k] lt 0.5) | (delay_b[k] lt 0.5) | (delay_a[k] gt delay_base + 1) | (delay_b[k] gt delay_base + 1)
       let topped[k] = (margin_a[k] lt 10) | (margin_b[k] lt 10)
     end
     let k = k + 1
@@ -486,12 +496,19 @@ foreach load heavy light
     let k = k + 1
   end
 
-  * step and delay over counted codes
+  * step and delay over counted codes. A code that decides on the top of
+  * its hump reads within 10 mV of that top, so its threshold is at least
+  * its reading; neighbouring topped codes read within 21 mV of each other
+  * over the 52 runs of the configuration. A code below it (decided in its
+  * own cycle, not blanked) whose threshold lies more than 50 mV under that
+  * reading can only come from a dac out of order: the step between them is
+  * then at most the difference, and that bound enters step_min.
   let step_min = 1e6
   let step_max = -1e6
   let delay_a_max = -1
   let delay_b_max = -1
   let pairs = 0
+  let reversed = 0
   let k = first
   while k le code_high
     if counted[k] gt 0
@@ -503,6 +520,15 @@ foreach load heavy light
         let step_min = min(step_min, min(threshold_a[k] - threshold_a[k+1], threshold_b[k] - threshold_b[k+1]))
         let step_max = max(step_max, max(threshold_a[k] - threshold_a[k+1], threshold_b[k] - threshold_b[k+1]))
         let pairs = pairs + 1
+      end
+      if (blanked[k] eq 0) & (topped[k] eq 0) & (blanked[k+1] eq 0) & (topped[k+1] gt 0)
+        let bound = min(threshold_a[k] - threshold_a[k+1], threshold_b[k] - threshold_b[k+1])
+        if bound lt -50
+          let step_min = min(step_min, bound)
+          let reversed = reversed + 1
+          let k1 = k + 1
+          echo "cmp: code $&k1 decides on the top of its hump and code $&k does not, so the step from code $&k to $&k1 is at most $&bound mV"
+        end
       end
     end
     let k = k + 1
@@ -624,7 +650,12 @@ foreach load heavy light
     echo "step_min_mv_$load = $&step_min"
     echo "step_max_mv_$load = $&step_max"
   else
-    echo "cmp: no two adjacent codes at the $load load are counted, so its step is not measured"
+    if reversed gt 0
+      echo "step_min_mv_$load = $&step_min"
+      echo "cmp: no two adjacent codes at the $load load are counted, so its largest step is not measured"
+    else
+      echo "cmp: no two adjacent codes at the $load load are counted, so its step is not measured"
+    end
   end
   if valid_codes gt 0
     set load_measured = 1
@@ -636,7 +667,7 @@ foreach load heavy light
   else
     set load_timed = 0
   end
-  if pairs gt 0
+  if pairs gt 0 | reversed gt 0
     set load_stepped = 1
   else
     set load_stepped = 0
@@ -670,9 +701,24 @@ foreach load heavy light
 end
 
 setplot const
+echo "ton_error_max_ns = $&heavy_ton_max"
+if light_open gt 0
+  * only the 18 kOhm sweep was measured: its step is printed, and the
+  * figures defined over both loads are not
+  if stepped gt 0
+    echo "step_min_mv = $&all_step_min"
+    if all_step_max gt -1e5
+      echo "step_max_mv = $&all_step_max"
+    end
+  else
+    echo "cmp: no two adjacent codes at the 18 kOhm load are counted, so the step is not measured"
+  end
+  echo "cmp: the 180 kOhm sweep was not measured, so threshold_mid_mv, ton_error_min_ns, code_zero_min, code_zero_max and driver_delay_ns are not printed"
+  shell sh $ROOT/benches/cpu_time.sh
+  quit 0
+end
 echo "threshold_mid_mv = $&all_mid"
 echo "ton_error_min_ns = $&all_ton_min"
-echo "ton_error_max_ns = $&heavy_ton_max"
 if measured lt 1
   echo "cmp: at no load does a code decide outside the blanking time and follow such a code"
   quit 1
@@ -684,7 +730,11 @@ if timed gt 0
 end
 if stepped gt 0
   echo "step_min_mv = $&all_step_min"
-  echo "step_max_mv = $&all_step_max"
+  if all_step_max gt -1e5
+    echo "step_max_mv = $&all_step_max"
+  else
+    echo "cmp: no two adjacent codes are counted at either load, so step_max_mv is not printed"
+  end
 end
 shell sh $ROOT/benches/cpu_time.sh
 .endc

@@ -52,8 +52,13 @@ Findings of the first review
      - A trim step of 1 ns spans 28 to 43 mV, so only two or three of the
        sixteen codes act.
      - blocking
-     - A step of about 7 mV (5.8 to 12.1 mV at tt in the ``cmp`` run on the
-       schematic); the
+     - A step of a quarter of m1's current, which the spread over corners
+       and draws needs: 24 to 37 mV at the nominal draws of the four
+       corners (``cmp``, schematic), about 1 ns at the 25 to 32 mV/ns
+       turn-off slew of the whole circuit, so the resolution this finding
+       asked for is given up to cover the range; the zero-current codes lie
+       between 2.8 and 12.3 over the 52 ``cmp`` runs, and the whole circuit
+       keeps codes 6 to 10 with no reverse charge at every corner. The
        power-on code is code 0, the earliest turn-off.
      - ``cmp`` prints the threshold at all 16 codes, step_min_mv (project row
        dac_monotone) and step_max_mv; locked rows trim_range_low and
@@ -195,7 +200,10 @@ the current netlist named in the README's results; a row still open stands in
        mirror; no 4-bit range could hold the spread.
      - blocking
      - Pair and rail-side copy at 4u/0.5u, strong-inversion NMOS mirror at
-       L = 1u, every mirror of the bias at L = 2u in 0.5u fingers.
+       L = 1u, every mirror of the bias at L = 2u in 0.5u fingers, fed by a
+       bias diode of four units, since one unit's mismatch set the tail
+       current and with it most of the spread (note on the trim range at
+       the ss corners).
      - locked rows trim_range_low and trim_range_high, stretch row
        threshold_before_trim (``cmp``, 12 draws, 4 corners).
    * - 14
@@ -227,7 +235,8 @@ the current netlist named in the README's results; a row still open stands in
        off and with ideal resistors, so it lies in the transistor or
        capacitor models, and it was not found further. Runs of the
        redesigned path at reltol 1e-4 and a 0.45 ns step run through at
-       2.2 and 2.8 V. toff_error_ns is measured from the switch opening
+       2.2 V; with the path whose trim range covers the corners, every
+       2.8 V run stops again (pending list). toff_error_ns is measured from the switch opening
        to the input's next peak (early) or from the current zero to the
        opening (late).
      - ``rect`` prints cpu_s; tests of the turn-off measurement with known

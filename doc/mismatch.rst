@@ -10,10 +10,11 @@ is ``signoff/mismatch/kaolect_mismatch.toml`` and the target is
 
    signoff sim signoff/mismatch/kaolect_mismatch.toml rect --corner tt,ss_hot --out build/mismatch
 
-The figures below come from the decks that this command writes, each run by
-ngspice in its own folder with seven other simulations on the machine and
-measured by ``benches/rect_post.py``, since a run takes longer than the
-testbench's time-out when eight run at once.
+The figures below come from that command on the present tree (the path with
+trim units of a quarter of m1, a four-unit bias diode and the split copy of
+m1), with up to four other simulations on the machine; each run is
+measured by ``benches/rect_post.py``. The start-up time is the search's end
+(``t_ready_us``).
 
 .. list-table::
    :header-rows: 1
@@ -27,77 +28,76 @@ testbench's time-out when eight run at once.
      - Overhead
      - CPU
    * - tt, 1
-     - stopped at 13.31 us
+     - stopped at 2.87 us
      - no figure
      - no figure
      - no figure
-     - search done at 10.27 us
      - no figure
-     - 2104 s
+     - no figure
+     - no figure
    * - tt, 2
-     - 6, 6
-     - 69.63 %
+     - 9, 8
+     - 70.96 %
      - 0.000 %
-     - 2.042 V
-     - 9.98 us
-     - 31.9 uA
-     - 2271 s
+     - 2.039 V
+     - 10.27 us
+     - 28.6 uA
+     - 1704 s
    * - tt, 3
-     - 5, 3
-     - 70.86 %
+     - 8, 7
+     - 70.03 %
      - 0.000 %
-     - 2.041 V
-     - 10.71 us
-     - 29.7 uA
-     - 2331 s
+     - 2.038 V
+     - 12.04 us
+     - 29.4 uA
+     - 1674 s
    * - tt, 4
-     - 5, 6
-     - 71.09 %
+     - 8, 7
+     - 69.66 %
      - 0.000 %
-     - 2.045 V
-     - 10.12 us
+     - 2.035 V
+     - 10.05 us
      - 29.6 uA
-     - 2268 s
+     - 1705 s
    * - ss_hot, 1
-     - 0, 1
-     - 67.96 %
-     - 0.000 %
-     - 2.000 V
-     - 10.21 us
-     - 30.2 uA
-     - 2229 s
-   * - ss_hot, 2
-     - 2, 2
-     - 68.22 %
-     - 0.000 %
-     - 2.001 V
-     - 10.06 us
-     - 29.8 uA
-     - 2218 s
-   * - ss_hot, 3
-     - 0, 0
-     - 69.16 %
-     - 0.000 %
-     - 2.001 V
-     - 10.95 us
-     - 28.3 uA
-     - 2239 s
-   * - ss_hot, 4
-     - 0, 2
-     - 69.23 %
+     - 6, 6
+     - 68.88 %
      - 0.000 %
      - 2.005 V
-     - 10.14 us
-     - 28.4 uA
-     - 2245 s
+     - 11.68 us
+     - 28.5 uA
+     - 1671 s
+   * - ss_hot, 2
+     - 6, 6
+     - 69.04 %
+     - 0.000 %
+     - 1.997 V
+     - 10.06 us
+     - 27.9 uA
+     - 1657 s
+   * - ss_hot, 3
+     - 6, 5
+     - 68.36 %
+     - 0.000 %
+     - 1.998 V
+     - 12.57 us
+     - 29.1 uA
+     - 1626 s
+   * - ss_hot, 4
+     - 6, 6
+     - 68.40 %
+     - 0.000 %
+     - 2.001 V
+     - 9.91 us
+     - 28.8 uA
+     - 1651 s
 
-Seven of the eight draws calibrate and give every figure. The first tt draw
-finished its search at 10.27 us and then stopped with a time step too small
-at 13.31 us, inside the measurement window, so it gives no steady-state
-figure. This is the stop described in the note on the whole-circuit time
-step, and it stands on the pending list.
-
-At ss_hot the codes kept lie at 0 to 2 in every draw, at the early end of the
-trim range, as at the nominal ss corners. The cmp testbench shows the same
-(zero-current code 0.28 at ss_hot, nominal draw). Each path in every draw
-closes exactly once a half-cycle and none conducts in reverse.
+Seven of the eight draws calibrate and give every figure, each path closing
+exactly once a half-cycle with no reverse charge, and the codes kept lie in
+the middle of the trim range (5 to 9). The first tt draw stopped with a time
+step too small at 2.87 us, during start-up, so it gives no figure; this is
+the stop described in the note on the whole-circuit time step, and it stands
+on the pending list. Two draws finish their search after the 12 us that the
+start-up row allows at the nominal corners: tt draw 3 at 12.04 us and ss_hot
+draw 3 at 12.57 us. No row of this configuration judges the start-up, so the
+two stand on the pending list.

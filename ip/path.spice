@@ -3,20 +3,20 @@
 .subckt path vin vout vdd vss ibias en code3 code2 code1 code0 toff
 
 * bias input, 250 nA from the reference
-xmb ibias ibias vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; unit of every nmos mirror
+xmb ibias ibias vss vss sg13_hv_nmos w=2u l=2u ng=4 as=0.43p ad=0.34p ps=4.3u pd=3.4u ; four units of 0.5u/2u, 62.5 nA each; one unit set the tail's mismatch
 
 * window: vhigh rises once vin is within about 0.6 V of the rail. vin
 * crosses the trip slowly, so the detector's pull-down is current-limited.
-xwh vhighb vin vdd vss ibias path_inv_lim wp=0.3u lp=1u units=8 ; 2 uA at most
+xwh vhighb vin vdd vss ibias path_inv_lim wp=0.3u lp=1u units=32 ; 2 uA at most
 xwh2 vhigh vhighb vdd vss path_inv wn=0.3u wp=0.6u
 xwh3 vlow vhigh vdd vss path_inv wn=0.3u wp=0.3u ; re-arms the lockout
 xwn winb vhigh aon vdd vss path_nand2 wn=0.5u wp=0.5u
 xwi win winb vdd vss path_inv wn=1u wp=1u
 
 * tail: 4 uA while the window is open, 60 nA idle
-xmi1 ng ibias vss vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeps m1 just on
+xmi1 ng ibias vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 60 nA, keeps m1 just on
 xms1 ng win nt1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmt1 nt1 ibias vss vss sg13_hv_nmos w=8u l=2u ng=16 as=1.45p ad=1.36p ps=14.5u pd=13.6u ; 16 units
+xmt1 nt1 ibias vss vss sg13_hv_nmos w=32u l=2u ng=64 as=5.53p ad=5.44p ps=56.3u pd=54.4u ; 64 units
 
 * common-gate pair: m1 senses the rail, m2 the switch node. While the
 * switch is off, the m1 and m3 currents in rs lower their sources and with
@@ -27,27 +27,32 @@ xm1 ng ng s1 vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 
 xm2 cmp ng vin vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matched to m1
 
 * m2 feeds a diode, and out2 compares a multiple of its current with a copy
-* of m1's current plus the dac: twice while the switch is off, half while
-* it is on, which is the fixed part of the turn-off threshold
+* of m1's current plus the dac: twice m2's current against the whole copy
+* while the switch is off, half of it against 0.6875 of the copy while it
+* is on, which is the fixed part of the turn-off threshold
 xmnd cmp cmp vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; strong inversion for matching
 xmn3 out2 cmp vss vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half, always
 xmn4 out2 cmp n4 vss sg13_hv_nmos w=1.5u l=1u ng=3 as=0.26p ad=0.26p ps=2.6u pd=2.6u ; 1.5x more while off, in 0.5u fingers
 xmn4s n4 onb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmp3 out2 ng s1 vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy of m1
+xmp3 out2 ng s1 vdd sg13_hv_pmos w=2.75u l=0.5u as=0.94p ad=0.94p ps=6.18u pd=6.18u ; 0.6875 of m1, always
+xmp3o np3 ng s1 vdd sg13_hv_pmos w=1.25u l=0.5u as=0.43p ad=0.43p ps=3.18u pd=3.18u ; the other 0.3125, while off: the codes sit 1.25 lower, centred over the corners
+xmp3s out2 on np3 vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* trim dac: units of an eighth of the m1 current into out2 while the switch
+* trim dac: units of a quarter of the m1 current into out2 while the switch
 * is on; a clear code bit adds its units and opens the switch earlier.
-* short units keep ng light, so it settles within the window's lead
-xmu3 nu3 ng s1 vdd sg13_hv_pmos w=8u l=1u ng=8 as=1.45p ad=1.36p ps=14.5u pd=13.6u ; 8 units
+* Units of an eighth left the zero-current code at 0 at the ss corners;
+* with units of a quarter the corners and draws fit in the 16 codes. Short
+* units keep ng light, so it settles within the window's lead
+xmu3 nu3 ng s1 vdd sg13_hv_pmos w=16u l=1u ng=8 as=2.9p ad=2.72p ps=24.5u pd=21.6u ; 8 units
 xmd3 nv3 code3 nu3 vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmv3 out2 onb nv3 vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmu2 nu2 ng s1 vdd sg13_hv_pmos w=4u l=1u ng=4 as=0.77p ad=0.68p ps=7.7u pd=6.8u ; 4 units
+xmu2 nu2 ng s1 vdd sg13_hv_pmos w=8u l=1u ng=4 as=1.54p ad=1.36p ps=13.7u pd=10.8u ; 4 units
 xmd2 nv2 code2 nu2 vdd sg13_hv_pmos w=0.6u l=0.4u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 xmv2 out2 onb nv2 vdd sg13_hv_pmos w=0.6u l=0.4u as=0.2p ad=0.2p ps=1.88u pd=1.88u
-xmu1 nu1 ng s1 vdd sg13_hv_pmos w=2u l=1u ng=2 as=0.43p ad=0.34p ps=4.3u pd=3.4u ; 2 units
+xmu1 nu1 ng s1 vdd sg13_hv_pmos w=4u l=1u ng=2 as=0.86p ad=0.68p ps=8.3u pd=5.4u ; 2 units
 xmd1 nv1 code1 nu1 vdd sg13_hv_pmos w=0.4u l=0.4u as=0.14p ad=0.14p ps=1.48u pd=1.48u
 xmv1 out2 onb nv1 vdd sg13_hv_pmos w=0.4u l=0.4u as=0.14p ad=0.14p ps=1.48u pd=1.48u
-xmu0 nu0 ng s1 vdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 unit
+xmu0 nu0 ng s1 vdd sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 unit, 2u/1u against m1's 4u/0.5u
 xmd0 nv0 code0 nu0 vdd sg13_hv_pmos w=0.3u l=0.4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmv0 out2 onb nv0 vdd sg13_hv_pmos w=0.3u l=0.4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
@@ -65,7 +70,7 @@ xlv held lockb vhigh vdd vss path_nand2 wn=0.3u wp=0.3u
 xso setok held vdd vss path_inv wn=0.3u wp=0.6u
 xan aon held onb vdd vss path_nand2 wn=0.3u wp=0.3u
 xob onb on vdd vss path_inv wn=1.5u wp=3u
-xmk1 mdx on vdd vss ibias path_inv_lim wp=0.6u units=4 ; 1 uA into mdx sets the blanking time, about 3 ns
+xmk1 mdx on vdd vss ibias path_inv_lim wp=0.6u units=16 ; 1 uA into mdx sets the blanking time, about 3 ns
 xmk2 md mdx vdd vss path_inv wn=0.3u wp=0.3u
 xmk3 mdb md vdd vss path_inv wn=0.3u wp=0.6u
 
@@ -96,7 +101,7 @@ xp y a vdd vdd sg13_hv_pmos w={wp} l={max(l,0.4u)} as={wp*0.34u} ad={wp*0.34u} p
 .ends path_inv
 
 * inverter whose pull-down goes through a mirror of the bias: the crossover
-* current on a slow input stays under units x 250 nA, and a fast input
+* current on a slow input stays under units x 62.5 nA, and a fast input
 * sees a slow, set fall
 .subckt path_inv_lim y a vdd vss ibias wp=1u lp=0.4u units=1
 xn y a x vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u

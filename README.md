@@ -21,48 +21,48 @@ Every figure below comes from the schematic. No block is drawn yet, and the beha
 
 ### Whole circuit
 
-The whole circuit (`rect`, 2.2 V peak, 18 kOhm, start-up search in co-simulation, last 2 us of 14.5 us) at the four locked corners. Each column is one run of the deck that `signoff sim signoff/kaolect.toml rect --corner CORNER` writes for this tree, run by ngspice in its own folder and measured by `benches/rect_post.py`. The sign-off run of the same tree makes the same decks.
+The whole circuit (`rect`, 2.2 V peak, 18 kOhm, start-up search in co-simulation, last 2 us of 14.5 us) at the four locked corners, from `signoff sim signoff/kaolect.toml rect --corner tt,ss_cold,ss_hot,ff_hot` on this tree, which runs the same decks as the sign-off run and measures them with `benches/rect_post.py`.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| PCE (`pce_pct`) | 69.95 % | 71.78 % | 68.73 % | 67.74 % | at least 65 % on the extracted paths (pce) |
-| Rail (`vrail_v`) | 2.039 V | 2.037 V | 2.000 V | 2.040 V | at least 1.8 V |
-| Input peak (`vin_pk_v`) | 2.200 V | 2.203 V | 2.202 V | 2.199 V | within 1 % of 2.2 V |
+| PCE (`pce_pct`) | 70.88 % | 72.23 % | 69.23 % | 68.95 % | at least 65 % on the extracted paths (pce) |
+| Rail (`vrail_v`) | 2.041 V | 2.037 V | 2.002 V | 2.043 V | at least 1.8 V |
+| Input peak (`vin_pk_v`) | 2.200 V | 2.202 V | 2.202 V | 2.199 V | within 1 % of 2.2 V |
 | Reverse charge (`qrev_pct`) | 0.000 % | 0.000 % | 0.000 % | 0.000 % | at most 5 % |
-| Start-up and search done (`t_ready_us`) | 10.42 us | 11.54 us | 10.95 us | 9.82 us | at most 12 us |
-| Reference within 10 % (`t_ref_us`) | 2.30 us | 2.35 us | 2.05 us | 1.89 us | at most 12 us |
-| Reset held with vlogic in range (`reset_hold_ns`) | 297 ns | 897 ns | 1160 ns | 795 ns | at least 147 ns |
-| Overhead current (`i_overhead_ua`) | 31.6 uA | 27.6 uA | 29.2 uA | 36.1 uA | at most 24 uA at tt (not met) |
-| Codes kept, a and b | 4, 4 | 0, 0 | 0, 0 | 8, 7 | printed |
+| Start-up and search done (`t_ready_us`) | 10.42 us | 11.46 us | 10.87 us | 9.82 us | at most 12 us |
+| Reference within 10 % (`t_ref_us`) | 2.30 us | 2.38 us | 2.05 us | 1.70 us | at most 12 us |
+| Reset held with vlogic in range (`reset_hold_ns`) | 290 ns | 863 ns | 1102 ns | 676 ns | at least 147 ns |
+| Overhead current (`i_overhead_ua`) | 28.9 uA | 26.0 uA | 28.1 uA | 33.1 uA | at most 24 uA at tt (not met) |
+| Codes kept, a and b | 8, 8 | 6, 6 | 6, 6 | 10, 10 | printed |
 | Closures in a half-cycle, most and least | 1, 1 | 1, 1 | 1, 1 | 1, 1 | exactly 1 |
 | Turn-off error (`toff_error_ns`) | 0.0 ns | 0.0 ns | 0.0 ns | 0.0 ns | printed |
-| Peak switch current, a and b | 1.083, 1.087 mA | 1.050, 1.053 mA | 1.014, 1.017 mA | 1.101, 1.083 mA | printed |
-| Turn-off slew, a and b | 26.2, 26.5 mV/ns | 31.3, 31.6 mV/ns | 28.5, 29.0 mV/ns | 27.5, 21.6 mV/ns | printed |
-| Start field over final field (`field_ratio`) | 0.993 | 1.009 | 1.007 | 0.996 | within 3 % |
-| CPU time (`cpu_s`) | 1871 s | 2229 s | 2033 s | 2189 s | 15 minutes planned (not met) |
+| Peak switch current, a and b | 1.073, 1.076 mA | 1.045, 1.048 mA | 1.004, 1.006 mA | 1.062, 1.066 mA | printed |
+| Turn-off slew, a and b | 25.4, 25.7 mV/ns | 31.4, 31.6 mV/ns | 31.5, 31.7 mV/ns | 25.7, 25.8 mV/ns | printed |
+| Start field over final field (`field_ratio`) | 0.998 | 1.012 | 1.011 | 0.997 | within 3 % |
+| CPU time (`cpu_s`) | 1716 s | 1802 s | 1710 s | 1719 s | 15 minutes planned (not met) |
 
-A turn-off error of 0.0 ns means that the switch opened after the coil current had reversed and before the switch current crossed zero. At both ss corners the search ends at code 0, the early end of the trim range, while no reverse charge is measured. At tt and 2.8 V peak the same testbench gives 65.84 % PCE, a 2.618 V rail, codes 5 and 5 and 2179 s of CPU. Every run was made with seven other simulations on the machine.
+A turn-off error of 0.0 ns means that the switch opened after the coil current had reversed and before the switch current crossed zero. The search ends in the middle of the trim range at every corner (codes 6 to 10). At 2.8 V peak every run of the same command stopped with a time step too small, at 4.79 us (tt), 6.00 us (ss_cold), 8.46 us (ss_hot) and 7.55 us (ff_hot), so pce_2v8_stretch has no figure; the previous path design (commit c67ae55) ran through at tt and ss_hot with 65.84 and 67.02 %. The runs were made with other simulations on the machine, up to 23 at once on its 8 cores.
 
 ### Current budget
 
-From the tt run above, repeated with a 0 V sense source on each block's supply and averaged over the last 2 us.
+From the tt deck of the run above, repeated by ngspice with a 0 V sense source on each block's supply and averaged over the last 2 us (the same PCE, rail and codes as that run, 1628 s of CPU).
 
 | Block | Current |
 |---|---|
-| path a | 14.17 uA |
-| path b | 14.15 uA |
+| path a | 12.82 uA |
+| path b | 12.80 uA |
 | bias_ref | 1.97 uA |
 | por | 0.45 uA |
 | logic_supply, with the search logic and shift_down | 0.76 uA |
-| latch | 0.004 uA |
-| shift_up, ten of them | under 0.001 uA |
-| total | 31.5 uA |
+| latch | 0.005 uA |
+| shift_up, ten of them, and the rest (not sensed) | 0.09 uA |
+| total (`i_overhead_ua`) | 28.89 uA |
 
-In the path testbench (`make pathbench`, tt, code 7, rail 1.83 V) a path draws 10.3 uA, of which the driver takes 4.1 uA, the comparator with its DAC 3.1 uA, the decision and state gates 2.0 uA, the window 0.6 uA and the blanking with the lockout 0.6 uA. The paths draw more in the whole circuit because its rail sits 0.2 V higher.
+In the path testbench (`make pathbench`, tt, code 7, rail 1.83 V), run on the previous path design (trim units of an eighth of m1, one-unit bias diode) and not yet repeated, a path draws 10.3 uA, of which the driver takes 4.1 uA, the comparator with its DAC 3.1 uA, the decision and state gates 2.0 uA, the window 0.6 uA and the blanking with the lockout 0.6 uA. The paths draw more in the whole circuit because its rail sits 0.2 V higher.
 
 ### Mismatch in the whole circuit
 
-`make mismatch` runs rect with four fixed-seed mismatch draws at tt and at ss_hot. Seven of the eight draws calibrate, with PCE from 67.96 to 71.09 % and no reverse charge. The first tt draw stopped with a time step too small inside the measurement window. The runs and their figures are in `doc/mismatch.rst`.
+`make mismatch` runs rect with four fixed-seed mismatch draws at tt and at ss_hot. Seven of the eight draws calibrate, keeping codes 5 to 9, with PCE from 68.36 to 70.96 % and no reverse charge. The first tt draw stopped with a time step too small at 2.87 us, during start-up, and two draws finish their search after 12 us (12.04 and 12.57 us). The runs and their figures are in `doc/mismatch.rst`.
 
 ### Block testbenches
 
@@ -83,25 +83,28 @@ The cmp testbench puts the reference and both paths on the coil, rect_nmos and t
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Threshold step, smallest (`step_min_mv`, nominal) | 18.98 mV | 11.71 mV | 14.20 mV | 16.00 mV | above 0 (dac_monotone) |
-| Earliest closure after the rail crossing (`ton_error_min_ns`, nominal) | 1.44 ns | 1.74 ns | 2.09 ns | 1.05 ns | at least 0 (turn_on_late) |
-| Latest closure after the rail crossing (`ton_error_max_ns`, nominal) | 2.19 ns | 2.49 ns | 2.89 ns | 1.91 ns | at most 1.0 ns at tt (not met) |
-| Zero-current code, lowest of the draws (`code_zero_min`) | 0 | 0 | 0 | 6.24 | at least 1 (not met) |
-| Zero-current code, highest of the draws (`code_zero_max`) | 11.79 | 8.68 | 8.27 | 12.33 | at most 14 |
-| Draws with a figure | 12 of 12 | 10 of 12 | 11 of 12 | 6 of 12 | every draw |
-| Threshold at the power-on code over the draws (`threshold_mid_mv`) | 112 to 167 mV | 54 to 142 mV | 84 to 167 mV | 160 to 177 mV | printed |
+| Threshold step, smallest (`step_min_mv`, nominal) | 27.42 mV | 24.07 mV | 28.61 mV | 36.64 mV | above 0 (dac_monotone) |
+| Threshold step, smallest over the draws | 17.83 mV | 16.93 mV | 21.52 mV | 28.41 mV | printed |
+| Earliest closure after the rail crossing (`ton_error_min_ns`, nominal) | 1.49 ns | 1.73 ns | 2.16 ns | 1.24 ns | at least 0 (turn_on_late) |
+| Latest closure after the rail crossing (`ton_error_max_ns`, nominal) | 2.14 ns | 2.35 ns | 2.92 ns | 2.10 ns | at most 1.0 ns at tt (not met) |
+| Zero-current code, nominal, 18 / 180 kOhm | 8.12 / 10.33 | 5.63 / 9.13 | 5.63 / 8.79 | 9.81 / 11.36 | printed |
+| Zero-current code, lowest of the draws (`code_zero_min`) | 6.00 | 2.82 | 4.14 | 8.36 | at least 1 |
+| Zero-current code, highest of the draws (`code_zero_max`) | 11.50 | 10.29 | 9.59 | 12.32 | at most 14 |
+| Draws with a figure | 12 of 12 | 12 of 12 | 12 of 12 | 12 of 12 | every draw |
+| Threshold at the power-on code over the draws (`threshold_mid_mv`) | 163 to 178 mV | 158 to 175 mV | 187 to 198 mV | 161 to 172 mV | printed |
+| CPU time (`cpu_s`, nominal) | 136 s | 131 s | 129 s | 125 s | printed |
 
-The draws without a figure stop because the input peak leaves its band during the sweep. At tt the nominal draw's 18 kOhm sweep reads every code as blanked, which is a fault of the testbench's blanking test and stands on the pending list. The crossings are recorded in `doc/crossings.rst`.
+The zero-current codes lie between 2.8 and 12.3 over all 52 runs, so trim_range_low and trim_range_high are met on the schematic with 1.8 and 1.7 codes to spare. These runs were made before the testbench learnt to bound a step across a code decided on the top of its hump; no run among the 52 has such a pair of codes, so the new rule adds nothing to them, and the nominal tt run of the final testbench gives the same figures. With the planted dac fault, the tt run reads a step of at most -178.3 mV from code 7 to code 8 (code 8 decides on the top of its hump). The crossings are recorded in `doc/crossings.rst`.
 
 ### Open rows
 
 `signoff/pending` holds every open row with its best figure. In short:
 
-- PCE is met on the schematic at every corner but is specified on the extracted paths, which are not drawn. The margin for the drawn paths is short of the 70 % aimed for.
-- The overhead current is 31.6 uA against 24 uA at tt, and each path 14.2 uA against 7.5 uA.
-- The trim range is not met. The zero-current code reaches 0 at tt, ss_cold and ss_hot over the 12 draws, and 9 of the 48 cmp draws give no figure.
-- The switch closes 2.19 ns after the rail crossing at tt against 1.0 ns (turn_on_prompt).
-- One rect run takes 31 to 37 minutes of CPU against 15, because every looser tolerance stops with a time step too small, so the whole of CI takes about an hour.
+- PCE is met on the schematic at every corner but is specified on the extracted paths, which are not drawn. The margin for the drawn paths is short of the 70 % aimed for at ff_hot (68.9 %) and ss_hot (69.2 %).
+- The overhead current is 28.9 uA against 24 uA at tt.
+- The switch closes 2.14 ns after the rail crossing at tt against 1.0 ns (turn_on_prompt).
+- Every rect run at 2.8 V peak, and one mismatch draw at tt, stops with a time step too small, and two mismatch draws finish start-up after 12 us.
+- One rect run takes 28.5 to 30 minutes of CPU against 15, because every looser tolerance stops with a time step too small, so the whole of CI takes about an hour.
 - The behavioural model, the logic testbench and flow, the drawn paths, the datasheet and their faults are not built yet.
 
 ## Set-up and use

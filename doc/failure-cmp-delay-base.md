@@ -10,6 +10,6 @@ The blanking test compares each code's decision-to-opening delay with the shorte
 
 ## Fix
 
-None yet. The base should leave out delays shorter than the driver can give, and the 12-draw runs at the four corners must then be repeated, because the valid codes of every run may move. The defect stands on the pending list (`cmp_delay_base`). It is not expected to change which rows are met, because the zero-current code reaches 0 at tt, ss_cold and ss_hot in other draws, but that has not been run.
+A decision read less than 0.5 ns before the opening is now taken as not measured: that code counts as blanked, and its delay stays out of the base. With this change the tt nominal run of the same deck and solver gives 13 valid codes at 18 kOhm and a zero-current code of 4.77 and 4.73 (paths a and b), the same as the sparse solver gave, and 9.44 and 9.47 at 180 kOhm (`signoff sim signoff/kaolect.toml cmp --corner tt --samples 0`). The 12-draw runs at the four corners were repeated with the change; their figures are in the README.
 
 Every circuit figure in this note comes from the schematic, in `signoff sim signoff/kaolect.toml cmp --corner tt,ss_cold,ss_hot,ff_hot` (12 draws and the nominal at each corner, KLU solver) and in an earlier nominal tt run of the same testbench with the sparse solver.

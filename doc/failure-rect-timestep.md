@@ -35,3 +35,7 @@ So neither the co-simulated logic, nor the testbench's behavioural sources, nor 
 None yet. The configuration keeps `method=gear reltol=1e-4` and the testbench a maximum step of 0.45 ns, with which every run of the redesigned path made so far has run through. One rect run then takes 31 to 36 minutes of CPU with seven other runs alongside, above the 15 minutes planned. The run prints its own CPU time (`cpu_s`), and the excess stands on the pending list.
 
 Every circuit figure in this note comes from the schematic (no block is drawn and no model exists yet), in the runs named above.
+
+## With the path whose trim range covers the corners
+
+The path of the trim-range fix (trim units of a quarter of m1, a four-unit bias diode and 0.3125 of the m1 copy switched off while the switch is on) runs through at 2.2 V at all four corners, but every 2.8 V run of `signoff sim signoff/kaolect.toml rect --corner tt,ss_cold,ss_hot,ff_hot` stopped with the same NaN step: at 4.79 us (tt), 6.00 us (ss_cold), 8.46 us (ss_hot) and 7.55 us (ff_hot). Mismatch draw 1 at tt stopped at 2.87 us at 2.2 V. The tt 2.8 V deck of that run, with only the path subcircuit replaced and run directly by ngspice, ran through with the path of the third trim-range attempt (the same without the split copy: 1822 s of CPU, PCE 70.98 %, codes 11 and 11) and with the path of commit c67ae55 (1947 s, PCE 65.84 %, codes 5 and 5), both measured by `benches/rect_post.py`. So the stop comes and goes with small changes of the path; whether the split copy's switched node has a part in it is not known, and the stop stands on the pending list.
