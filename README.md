@@ -103,8 +103,9 @@ The zero-current codes lie between 2.8 and 12.3 over all 52 runs, so trim_range_
 - PCE is met on the schematic at every corner but is specified on the extracted paths, which are not drawn. The margin for the drawn paths is short of the 70 % aimed for at ff_hot (68.9 %) and ss_hot (69.2 %).
 - The overhead current is 28.9 uA against 24 uA at tt.
 - The switch closes 2.14 ns after the rail crossing at tt against 1.0 ns (turn_on_prompt).
+- With the planted dac fault the cmp testbench fails dac_monotone at tt, ss_cold and ss_hot (-178 to -157 mV), but at ff_hot the input peak leaves its band and the run gives no value, so the fault check fails in the sign-off run.
 - Every rect run at 2.8 V peak, and one mismatch draw at tt, stops with a time step too small, and two mismatch draws finish start-up after 12 us.
-- One rect run takes 28.5 to 30 minutes of CPU against 15, because every looser tolerance stops with a time step too small, so the whole of CI takes about an hour.
+- One rect run takes 28.5 to 30 minutes of CPU against 15, because every looser tolerance stops with a time step too small, so the whole of CI takes about 45 minutes on 8 cores.
 - The behavioural model, the logic testbench and flow, the drawn paths, the datasheet and their faults are not built yet.
 
 ## Set-up and use
