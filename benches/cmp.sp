@@ -702,17 +702,21 @@ end
 
 setplot const
 echo "ton_error_max_ns = $&heavy_ton_max"
-if light_open gt 0
-  * only the 18 kOhm sweep was measured: its step is printed, and the
-  * figures defined over both loads are not
-  if stepped gt 0
-    echo "step_min_mv = $&all_step_min"
-    if all_step_max gt -1e5
-      echo "step_max_mv = $&all_step_max"
-    end
+* the step over the loads measured (the 18 kOhm sweep alone when the
+* 180 kOhm one failed)
+if stepped gt 0
+  echo "step_min_mv = $&all_step_min"
+  if all_step_max gt -1e5
+    echo "step_max_mv = $&all_step_max"
   else
-    echo "cmp: no two adjacent codes at the 18 kOhm load are counted, so the step is not measured"
+    echo "cmp: no two adjacent codes are counted at the loads measured, so step_max_mv is not printed"
   end
+else
+  echo "cmp: no two adjacent codes are counted at the loads measured, so step_min_mv and step_max_mv are not printed"
+end
+if light_open gt 0
+  * only the 18 kOhm sweep was measured: the figures defined over both
+  * loads are not printed
   echo "cmp: the 180 kOhm sweep was not measured, so threshold_mid_mv, ton_error_min_ns, code_zero_min, code_zero_max and driver_delay_ns are not printed"
   shell sh $ROOT/benches/cpu_time.sh
   quit 0
@@ -727,14 +731,8 @@ echo "code_zero_min = $&all_zero_min"
 echo "code_zero_max = $&all_zero_max"
 if timed gt 0
   echo "driver_delay_ns = $&all_delay"
-end
-if stepped gt 0
-  echo "step_min_mv = $&all_step_min"
-  if all_step_max gt -1e5
-    echo "step_max_mv = $&all_step_max"
-  else
-    echo "cmp: no two adjacent codes are counted at either load, so step_max_mv is not printed"
-  end
+else
+  echo "cmp: no code is timed at either load, so driver_delay_ns is not printed"
 end
 shell sh $ROOT/benches/cpu_time.sh
 .endc

@@ -172,9 +172,10 @@ the current netlist named in the README's results; a row still open stands in
        no fixed DAC current, the fixed part of the turn-off threshold comes
        from the out2 mirror ratio (half of m2's current while on); short
        DAC units.
-     - locked row overhead_current (``rect`` at tt); the README's current
-       per block comes from a path testbench with a sense source on every
-       instance's supply.
+     - locked row overhead_current (``rect`` at tt, not met: 28.9 uA); the
+       README's current per gate comes from a path testbench with a sense
+       source on every instance's supply, and the attempts to cut it
+       further are in the note on the overhead current.
    * - 11
      - The switch closed 2.6 ns after the rail crossing, when the hump had
        already reached its peak, so the code-to-time map had a cliff at the

@@ -13,8 +13,8 @@ xwh3 vlow vhigh vdd vss path_inv wn=0.3u wp=0.3u ; re-arms the lockout
 xwn winb vhigh aon vdd vss path_nand2 wn=0.5u wp=0.5u
 xwi win winb vdd vss path_inv wn=1u wp=1u
 
-* tail: 4 uA while the window is open, 60 nA idle
-xmi1 ng ibias vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 60 nA, keeps m1 just on
+* tail: 4 uA while the window is open, 62.5 nA idle
+xmi1 ng ibias vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one unit, 62.5 nA, keeps m1 just on
 xms1 ng win nt1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmt1 nt1 ibias vss vss sg13_hv_nmos w=32u l=2u ng=64 as=5.53p ad=5.44p ps=56.3u pd=54.4u ; 64 units
 

@@ -58,7 +58,7 @@ From the tt deck of the run above, repeated by ngspice with a 0 V sense source o
 | shift_up, ten of them, and the rest (not sensed) | 0.09 uA |
 | total (`i_overhead_ua`) | 28.89 uA |
 
-In the path testbench (`make pathbench`, tt, code 7, rail 1.83 V), run on the previous path design (trim units of an eighth of m1, one-unit bias diode) and not yet repeated, a path draws 10.3 uA, of which the driver takes 4.1 uA, the comparator with its DAC 3.1 uA, the decision and state gates 2.0 uA, the window 0.6 uA and the blanking with the lockout 0.6 uA. The paths draw more in the whole circuit because its rail sits 0.2 V higher.
+In the path testbench (`make pathbench`, tt, code 7, both paths at fixed codes on the steady field), path a draws 11.85 uA at 18 kOhm (rail 1.82 V) and 11.34 uA at 180 kOhm (rail 1.99 V), and closes 2.15 and 1.63 ns after the rail crossing. Split by gate in a copy of the path with a sense source on each instance's supply, at code 8 and 18 kOhm, path a's 12.05 uA are: the switch's gate charge 3.26 uA, the predrivers and strobe inverter 0.82 uA, the comparator with its DAC 3.78 uA, the state logic, blanking and lockout 3.61 uA and the window 0.58 uA. The paths draw more in the whole circuit because its rail sits 0.2 V higher. The attempts to cut this are in the note on the overhead current.
 
 ### Mismatch in the whole circuit
 
@@ -101,7 +101,7 @@ The zero-current codes lie between 2.8 and 12.3 over all 52 runs, so trim_range_
 `signoff/pending` holds every open row with its best figure. In short:
 
 - PCE is met on the schematic at every corner but is specified on the extracted paths, which are not drawn. The margin for the drawn paths is short of the 70 % aimed for at ff_hot (68.9 %) and ss_hot (69.2 %).
-- The overhead current is 28.9 uA against 24 uA at tt.
+- The overhead current is 28.9 uA against 24 uA at tt. A copy with smaller logic gates and a 45 um switch reached 26.3 uA but moved the ss_cold codes below the trim range, so it was not kept (note on the overhead current).
 - The switch closes 2.14 ns after the rail crossing at tt against 1.0 ns (turn_on_prompt).
 - With the planted dac fault the cmp testbench fails dac_monotone at tt, ss_cold and ss_hot (-178 to -157 mV), but at ff_hot the input peak leaves its band and the run gives no value, so the fault check fails in the sign-off run.
 - Every rect run at 2.8 V peak, and one mismatch draw at tt, stops with a time step too small, and two mismatch draws finish start-up after 12 us.

@@ -39,3 +39,34 @@ Every circuit figure in this note comes from the schematic (no block is drawn an
 ## With the path whose trim range covers the corners
 
 The path of the trim-range fix (trim units of a quarter of m1, a four-unit bias diode and 0.3125 of the m1 copy switched off while the switch is on) runs through at 2.2 V at all four corners, but every 2.8 V run of `signoff sim signoff/kaolect.toml rect --corner tt,ss_cold,ss_hot,ff_hot` stopped with the same NaN step: at 4.79 us (tt), 6.00 us (ss_cold), 8.46 us (ss_hot) and 7.55 us (ff_hot). Mismatch draw 1 at tt stopped at 2.87 us at 2.2 V. The tt 2.8 V deck of that run, with only the path subcircuit replaced and run directly by ngspice, ran through with the path of the third trim-range attempt (the same without the split copy: 1822 s of CPU, PCE 70.98 %, codes 11 and 11) and with the path of commit c67ae55 (1947 s, PCE 65.84 %, codes 5 and 5), both measured by `benches/rect_post.py`. So the stop comes and goes with small changes of the path; whether the split copy's switched node has a part in it is not known, and the stop stands on the pending list.
+
+## With the state logic resized for the overhead
+
+On a copy of the path with the gates of the state logic, window and predrivers made smaller (attempt 1 of the note on the overhead current), the same stop came at 2.2 V. `signoff sim signoff/kaolect.toml rect --corner tt,ss_cold,ss_hot,ff_hot` with the 55 um switch stopped at 3.020 us (tt), 3.252 us (ss_cold) and 2.975 us (ff_hot); ss_hot ran through (69.97 %). At 2.8 V tt stopped at 3.98 us, ss_cold at 9.90 us and ff_hot at 6.74 us, while ss_hot ran through (70.80 %, 1649 s of CPU). `signoff sim ... rect --corner tt --at vpk=2.2` with other switch widths: 35 and 45 um ran through, 40 um stopped at 3.13 us and 65 um at 7.19 us; with 45 um, ff_hot stopped at 3.23 us.
+
+The tt deck of the 55 um switch was then run directly by ngspice, each change on its own copy:
+
+| Change | Stop |
+|---|---|
+| none, every node saved (`.save all`) from 2.95 us | 3.01978 us, as without it |
+| Gear order at most 2 (`maxord=2`) | 3.01978 us |
+| gate resistance of the kit's HV devices set to zero (`rshg` and `rgo` in a scratch copy of the model parameters) | 3.01978 us |
+| `xtrtol` 3 in place of 7 | none by 3.02 us; stopped by hand after 1804 s of CPU, not finished |
+| no `xtrtol`, so trtol 1 for the whole circuit | none by 3.1 us; stopped by hand after 2516 s of CPU, not finished |
+| 1 fF on each of 21 nets of the state logic, window and predrivers of each path | none, 1512 s of CPU, PCE 71.40 % |
+
+At the last point before the stop, path b is opening its switch: c falls from 0.30 to 0.13 V and x3 rises from 0.35 to 0.66 V within the last accepted step of 0.17 ns, while on is still at 1.7 V, so the loop of x3 and on is regenerating. No saved node is outside -0.8 to 2.9 V. So neither the gate resistance nor the integration order carries the stop, and a tighter step control passes it at a CPU cost over the time-out of the bench. The last accepted step shows a regenerating loop of nets that had no capacitance of their own. Those nets have wire in any drawn path, so a copy of the path was given 1 fF on each of them, which costs about 0.6 uA a path. That alone was not enough: with the 45 um switch and the wire, the ff_hot runs at 2.2 and 2.8 V both stopped at 3.087 us. A deck of that ff_hot run with every node saved shows the last accepted step at the largest step of the testbench, 0.45 ns, across which c of path b fell from 1.38 to 0.90 V and out2 rose from 0.82 to 0.89 V: the step control let a whole maximum step run into the start of a switch opening, and every step after it, down to 5.6e-22 s, returned NaN.
+
+The ff_hot deck of that run, run directly by ngspice to 3.6 us, each change on its own copy:
+
+| Change | Stop |
+|---|---|
+| none | 3.08688 us |
+| decision inverter back at its former widths | 2.97633 us |
+| decision path (decision inverter, x1, x3, on, onb) back at its former widths | none by 3.6 us |
+| largest step 0.3 ns | none by 3.6 us |
+| `xtrtol` 5 | none by 3.6 us |
+
+With `xtrtol` 5 in the testbench, that copy of the path (resized logic, 45 um switch, wire on the logic nets) ran through at 2.2 V at all four corners (1802 to 1933 s of CPU) and at 2.8 V at tt and ss_hot (2110 and 2013 s), while the 2.8 V runs at ss_cold and ff_hot stopped at 11.77 and 9.54 us; that copy was not kept for its trim range (note on the overhead current). On the path in use, `signoff sim signoff/kaolect.toml rect --corner tt,ss_cold,ss_hot,ff_hot` with `xtrtol` 5 gave the same PCE and codes at 2.2 V as with 7 (70.91 % at tt, 69.25 % at ss_hot, 68.98 % at ff_hot, codes 8, 6 and 10) at 2014 to 2029 s of CPU, 18 % more, and its ss_hot run at 2.8 V stopped at 2.15 us instead of 8.46 us. So `xtrtol` 5 moves the stops without removing them and makes every run longer; the testbench keeps 7. Which device evaluation first returns NaN is still not known.
+
+Every circuit figure in this section comes from the schematic, in the runs named above.
