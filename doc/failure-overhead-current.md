@@ -64,7 +64,7 @@ Attempt 1 with the 45 um switch, 1 fF of wire on each net of the state logic, wi
 | Start-up | 10.42 us | 11.54 us | 10.95 us | 9.82 us |
 | Lowest zero-current code of the draws run | 4.19 (12 draws) | 0.10 (draws 1 to 4: 0.10 to 0.58) | 1.81 (6 draws) | not run |
 
-The wire on the logic nets costs 1.2 uA at tt against the same path without it, and it slows the turn-off, so every code sits 2 to 3 lower than with the path in use. At ss_cold four of four draws run have their zero-current code below 1, so trim_range_low would be missed. With the planted dac fault, the cmp testbench of this path fails dac_monotone at all four corners (-185.4 to -138.5 mV). At 2.8 V peak the tt and ss_hot runs ran through (71.19 and 69.54 %) and ss_cold and ff_hot stopped at 11.77 and 9.54 us.
+Against the same copy without the wire at `xtrtol` 7 (25.17 uA, codes 7 and 7 at tt), the overhead is 1.2 uA higher and the tt codes one lower; against the path in use every code sits 2 to 3 lower (tt 6 against 8, ss_hot 3 against 6, ff_hot 9 against 10). The wire and the switch were not run apart at the ss corners, so how the shift divides between them is not known. At ss_cold four of four draws run have their zero-current code below 1, so trim_range_low would be missed. With the planted dac fault, the cmp testbench of this path fails dac_monotone at all four corners (-185.4 to -138.5 mV). At 2.8 V peak the tt and ss_hot runs ran through (71.19 and 69.54 %) and ss_cold and ff_hot stopped at 11.77 and 9.54 us.
 
 ## Fix
 
