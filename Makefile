@@ -5,7 +5,7 @@ COSIM_LIB := build/kaolect_cal_cosim.so
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: cosim lint test signoff check rect crossings mismatch pathbench clean
+.PHONY: cosim lint test signoff check rect crossings mismatch pathbench nanprobe clean
 
 cosim: $(COSIM_LIB)
 
@@ -54,6 +54,15 @@ mismatch: cosim
 pathbench:
 	signoff sim signoff/path/kaolect_path.toml path --corner tt --out build/pathbench
 	signoff sim signoff/path/kaolect_path.toml path --corner tt --at rload=180000 --out build/pathbench180
+
+# diagnostic, outside CI: a library that, preloaded into ngspice, reports the
+# first compiled-model evaluation that turns finite node voltages into NaN
+# (note on the whole-circuit time-step stops)
+nanprobe: build/osdi_nan_probe.so
+
+build/osdi_nan_probe.so: tools/osdi_nan_probe.c
+	mkdir -p build
+	$(CC) -O2 -Wall -Wextra -shared -fPIC -o $@ $< -ldl -lm
 
 lint:
 	verilator --lint-only -Wall --top-module kaolect_cal rtl/kaolect_cal.sv

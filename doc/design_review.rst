@@ -233,11 +233,14 @@ the current netlist named in the README's results; a row still open stands in
      - serious
      - The failing deck was cut down. The stop stays with the logic
        replaced by fixed codes, with the testbench's behavioural sources
-       off and with ideal resistors, so it lies in the transistor or
-       capacitor models, and it was not found further. Runs of the
-       redesigned path at reltol 1e-4 and a 0.45 ns step run through at
-       2.2 V; with the path whose trim range covers the corners, every
-       2.8 V run stops again (pending list). toff_error_ns is measured from the switch opening
+       off and with ideal resistors. A probe of each compiled model's
+       evaluation (``make nanprobe``) then showed the cause: a Newton
+       iteration across a regenerating edge diverges within one long step
+       to megavolts, where the PSP model returns NaN, and every retry at a
+       smaller step starts from that NaN. Runs of the redesigned path at
+       reltol 1e-4 and a 0.45 ns step run through at 2.2 V; with the path
+       whose trim range covers the corners, every 2.8 V run stops again
+       (pending list). toff_error_ns is measured from the switch opening
        to the input's next peak (early) or from the current zero to the
        opening (late).
      - ``rect`` prints cpu_s; tests of the turn-off measurement with known

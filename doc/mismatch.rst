@@ -101,3 +101,22 @@ on the pending list. Two draws finish their search after the 12 us that the
 start-up row allows at the nominal corners: tt draw 3 at 12.04 us and ss_hot
 draw 3 at 12.57 us. No row of this configuration judges the start-up, so the
 two stand on the pending list.
+
+The spread comes from the power-on release. Read from the same runs' logs
+(``t_ref_hi``, ``t_release``, ``t_search`` and ``t_done`` printed by the
+testbench), the reference is up within 2.01 to 2.34 us in every draw, and the
+search always starts 4.65 to 4.72 us after the release and takes 2.36 us, but
+the release itself comes between 2.88 and 5.55 us: 5.03 us in tt draw 3 and
+5.55 us in ss_hot draw 3, against 2.88 to 3.24 us in the draws that finish
+near 10 us. The release waits for both the rail and vlogic. In ss_hot draw 3
+vlogic was above 1.08 V from 4.03 us (``t_hold``), so there the rail
+detector and its release timer held the reset 1.5 us longer. In tt draw 3 vlogic rose slowly to
+about 1.06 V and reached 1.08 V only at 5.77 us (``t_vlogic``), after the
+release: the reset was released with the logic supply under its range and
+``reset_hold_ns`` reads 0, and vlogic fell to 1.056 V during the search.
+That draw's logic supply is the subject of the note on the logic supply in
+mismatch draws, and both cases stand on the pending list (startup_draws,
+reset_hold_draws). The settling count of 64 clock cycles
+before the search was not shortened to make up for it: in tt draw 4 the rail
+enters its 3 % band only 1.79 us before the search starts, and its ratio at
+the end of the search is already 0.974.

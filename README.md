@@ -58,6 +58,8 @@ From the tt deck of the run above, repeated by ngspice with a 0 V sense source o
 | shift_up, ten of them, and the rest (not sensed) | 0.09 uA |
 | total (`i_overhead_ua`) | 28.89 uA |
 
+The switch is 55 um wide. At tt with 2.2 V peak, rect runs of copies with 45 and 65 um gave 70.38 and 71.37 % PCE and 28.10 and 29.67 uA of overhead (codes 7 and 9), against 70.88 % and 28.9 uA at 55 um: each 10 um buys half a point of PCE for 0.8 uA of gate charge, and the wider switch would miss the overhead row by more (note on the overhead current).
+
 In the path testbench (`make pathbench`, tt, code 7, both paths at fixed codes on the steady field), path a draws 11.85 uA at 18 kOhm (rail 1.82 V) and 11.34 uA at 180 kOhm (rail 1.99 V), and closes 2.15 and 1.63 ns after the rail crossing. Split by gate in a copy of the path with a sense source on each instance's supply, at code 8 and 18 kOhm, path a's 12.05 uA are: the switch's gate charge 3.26 uA, the predrivers and strobe inverter 0.82 uA, the comparator with its DAC 3.78 uA, the state logic, blanking and lockout 3.61 uA and the window 0.58 uA. The paths draw more in the whole circuit because its rail sits 0.2 V higher. The attempts to cut this are in the note on the overhead current.
 
 ### Mismatch in the whole circuit
@@ -76,6 +78,7 @@ Each from `signoff sim signoff/kaolect.toml BENCH --corner tt --samples 0`.
 | Power-on release, rising and falling (`rise_v`, `fall_v`) | 1.492 V, 1.405 V | at most 1.6 V, at least 1.35 V | por |
 | Latch offset and decision time (`offset_mv`, `decision_ns`) | 0.44 mV, 2.67 ns | printed | latch |
 | Latch current while strobing (`i_strobing_ua`) | 2.79 uA | printed | latch |
+| vlogic at dc with the reference, 1.45 V and 15 uA / 2.8 V and 0.1 uA (`vlogic_low_v`, `vlogic_high_v`, nominal draw) | 1.145 V / 1.258 V | 1.08 to 1.32 V in every draw (not met: 24 of 48 draws outside, note on the logic supply in mismatch draws) | supply_dc |
 
 ### Paths
 
@@ -104,7 +107,8 @@ The zero-current codes lie between 2.8 and 12.3 over all 52 runs, so trim_range_
 - The overhead current is 28.9 uA against 24 uA at tt. A copy with smaller logic gates and a 45 um switch reached 26.3 uA but moved the ss_cold codes below the trim range, so it was not kept (note on the overhead current).
 - The switch closes 2.14 ns after the rail crossing at tt against 1.0 ns (turn_on_prompt).
 - With the planted dac fault the cmp testbench fails dac_monotone at tt, ss_cold and ss_hot (-178 to -157 mV), but at ff_hot the input peak leaves its band and the run gives no value, so the fault check fails in the sign-off run.
-- Every rect run at 2.8 V peak, and one mismatch draw at tt, stops with a time step too small, and two mismatch draws finish start-up after 12 us.
+- Every rect run at 2.8 V peak, and one mismatch draw at tt, stops with a time step too small: a Newton iteration across a regenerating edge diverges to megavolts, where the PSP model returns NaN, and every retry starts from that NaN (note on the whole-circuit time-step stops).
+- The logic supply with its reference leaves its 1.08 to 1.32 V window in 24 of 48 mismatch draws at dc, and in one whole-circuit draw the reset was released before vlogic reached 1.08 V; two mismatch draws finish start-up after 12 us (note on the logic supply in mismatch draws, `doc/mismatch.rst`).
 - One rect run takes 28.5 to 30 minutes of CPU against 15, because every looser tolerance stops with a time step too small, so the whole of CI takes about 45 minutes on 8 cores.
 - The behavioural model, the logic testbench and flow, the drawn paths, the datasheet and their faults are not built yet.
 
@@ -162,8 +166,9 @@ The search logic (`rtl/kaolect_cal.sv`) sits outside the analog top level and co
 | path | `benches/path.sp` | both paths at fixed codes on the steady coil field with rect_nmos, the reference and the loaded rail (outside CI, `make pathbench`) |
 | ref | `benches/ref.sp` | the reference with its loads on a slow rail ramp |
 | supply | `benches/supply.sp` | the regulator with the reference over rail ramps and load steps, and its loop gain |
+| supply_dc | `benches/supply_dc.sp` | the regulator with its reference at two dc points, one mismatch draw a run |
 | por | `benches/por.sp` | the power-on reset on slow rail ramps both ways |
 | shift | `benches/shift.sp` | the level shifters at the lowest vlogic and the clock slicer, running and stopped |
 | latch | `benches/latch.sp` | latch decisions of both signs on both sides, its offset, decision time and current |
 
-Design notes on failures met during the design, with their causes and fixes, are in `doc/`, and the findings of the design review with the runs that cover them are in `doc/design_review.rst`.
+Design notes on failures met during the design, with their causes and fixes, are in `doc/`, and the findings of the design review with the runs that cover them are in `doc/design_review.rst`. `tools/osdi_nan_probe.c` (`make nanprobe`, outside CI) is a diagnostic library that, preloaded into ngspice, reports the first compiled-model evaluation that turns finite node voltages into NaN; the note on the whole-circuit time-step stops says how it was used.

@@ -52,6 +52,16 @@ With attempt 1 in a copy of the path, `signoff sim signoff/kaolect.toml rect --c
 
 From 45 to 35 um the gate charge falls by 0.4 uA in all but the conduction loss grows by more, so PCE falls by 1.5 points. The 45 um switch gives the highest PCE of the runs that ran through. The stops are those of the note on the whole-circuit time-step stops.
 
+On the path in use (quarter-m1 trim units, its logic at the sizes in the netlist), copies with the switch at 45 um (8 fingers) and 65 um (12 fingers) were run by `signoff sim signoff/kaolect.toml rect --corner tt --at vpk=2.2`, with one other rect run beside each; the 55 um row is the run of the README's table:
+
+| Switch | PCE | Overhead | Codes | Rail | CPU |
+|---|---|---|---|---|---|
+| 45 um, 8 fingers | 70.38 % | 28.10 uA | 7, 7 | 2.026 V | 1814 s |
+| 55 um, 10 fingers (in use) | 70.88 % | 28.9 uA | 8, 8 | 2.041 V | 1716 s |
+| 65 um, 12 fingers | 71.37 % | 29.67 uA | 9, 9 | 2.054 V | 1835 s |
+
+Each 10 um adds about 0.5 points of PCE, from the lower conduction loss, and 0.8 uA of gate charge to the overhead, and moves the zero-current code up by one. The switch stays at 55 um: the overhead row is already missed, and a wider switch would miss it by more for half a point, while PCE meets its 65 % row at every corner with the 55 um switch.
+
 ## Attempt 1 with the 45 um switch in the whole circuit
 
 Attempt 1 with the 45 um switch, 1 fF of wire on each net of the state logic, window and predrivers, and the testbench at `xtrtol` 5 (both from the note on the whole-circuit time-step stops) was run by `signoff sim signoff/kaolect.toml rect --corner tt,ss_cold,ss_hot,ff_hot` and `signoff sim signoff/kaolect.toml cmp --corner tt,ss_cold,ss_hot,ff_hot`:

@@ -28,7 +28,7 @@ At a switch closure the PSP models of the 55 um switch and of its driver change 
 | peak detector and field servo of the testbench switched off | 2.313 us |
 | every rppd and rhigh replaced by an ideal resistor of its nominal value | 2.387 us |
 
-So neither the co-simulated logic, nor the testbench's behavioural sources, nor the r3_cmc resistor model carries the fault. What is left are the PSP devices and the capacitor models, and the evaluation that first returns NaN has not been found.
+So neither the co-simulated logic, nor the testbench's behavioural sources, nor the r3_cmc resistor model carries the fault. The evaluation that first returns NaN, and why no smaller step recovers, were found later (last section).
 
 ## Fix
 
@@ -67,6 +67,21 @@ The ff_hot deck of that run, run directly by ngspice to 3.6 us, each change on i
 | largest step 0.3 ns | none by 3.6 us |
 | `xtrtol` 5 | none by 3.6 us |
 
-With `xtrtol` 5 in the testbench, that copy of the path (resized logic, 45 um switch, wire on the logic nets) ran through at 2.2 V at all four corners (1802 to 1933 s of CPU) and at 2.8 V at tt and ss_hot (2110 and 2013 s), while the 2.8 V runs at ss_cold and ff_hot stopped at 11.77 and 9.54 us; that copy was not kept for its trim range (note on the overhead current). On the path in use, `signoff sim signoff/kaolect.toml rect --corner tt,ss_cold,ss_hot,ff_hot` with `xtrtol` 5 gave the same PCE and codes at 2.2 V as with 7 (70.91 % at tt, 69.25 % at ss_hot, 68.98 % at ff_hot, codes 8, 6 and 10) at 2014 to 2029 s of CPU, 18 % more, and its ss_hot run at 2.8 V stopped at 2.15 us instead of 8.46 us. So `xtrtol` 5 moves the stops without removing them and makes every run longer; the testbench keeps 7. Which device evaluation first returns NaN is still not known.
+With `xtrtol` 5 in the testbench, that copy of the path (resized logic, 45 um switch, wire on the logic nets) ran through at 2.2 V at all four corners (1802 to 1933 s of CPU) and at 2.8 V at tt and ss_hot (2110 and 2013 s), while the 2.8 V runs at ss_cold and ff_hot stopped at 11.77 and 9.54 us; that copy was not kept for its trim range (note on the overhead current). On the path in use, `signoff sim signoff/kaolect.toml rect --corner tt,ss_cold,ss_hot,ff_hot` with `xtrtol` 5 gave the same PCE and codes at 2.2 V as with 7 (70.91 % at tt, 69.25 % at ss_hot, 68.98 % at ff_hot, codes 8, 6 and 10) at 2014 to 2029 s of CPU, 18 % more, and its ss_hot run at 2.8 V stopped at 2.15 us instead of 8.46 us. So `xtrtol` 5 moves the stops without removing them and makes every run longer; the testbench keeps 7.
 
 Every circuit figure in this section comes from the schematic, in the runs named above.
+
+## What returns NaN, and why no smaller step recovers
+
+`tools/osdi_nan_probe.c` (`make nanprobe`) is a library that, preloaded into ngspice, wraps the eval function of each compiled model that ngspice loads (psp103, psp103_nqs, r3_cmc, mosvar) and writes down every evaluation whose node voltages are finite but whose residuals are not, and, for chosen instances and times, the node voltages at each Newton iteration. It was run on two decks of `signoff sim signoff/kaolect.toml rect` on the path in use, run directly by ngspice:
+
+- the tt deck at 2.2 V with `reltol` 1e-3 and a 1 ns largest step, which stops at 2.394 us after 47 s of CPU;
+- the tt deck at 2.8 V with the configuration's settings (`reltol` 1e-4, 0.45 ns, `xtrtol` 7), which stops at 4.79 us.
+
+In the first, the time point 2.39489 us, 1 ns after the last accepted one, takes all 101 Newton iterations that ngspice allows there (setting `itl4` to 3 or 10 left it at 101; 300 gave 301). For about 45 iterations the state logic and predrivers of path a move without settling (the predriver outputs by up to 15 V, `on` by 2.4 V); then within five iterations the node voltages jump to -188 V, 9.4 kV and 0.57 MV, and at those voltages the PSP model of a PMOS in the gate x2 (`xpa.xx2.xpc`) returns NaN residuals. The solution is NaN from then on. ngspice rejects the point and retries with an eighth of the step, thirteen times down to 1.25e-21 s, but every one of the 101 evaluations of every retry already has NaN on all its node voltages, so no step is small enough. This fits the ngspice source as read in a public copy (not checked to be version 45's): after a rejected point the transient loop does not put back the last accepted solution, and the compiled-model load passes that solution vector, now holding the failed iterate, to the model as its terminal voltages, where ngspice's own device models predict theirs from stored states. In the 2.8 V deck the first NaN comes the same way, at 4.7907 us, from NMOS devices of the level shifters (`xus.xleg_en`, `xua1.xout_n`) evaluated at node voltages of 1.4 MV and -53 MV.
+
+So the stop has two parts. The first is a Newton iteration that does not converge within one long step across a regenerating edge (the switch-state gates and predrivers of a path closing its switch, or a level shifter flipping), and diverges. That alone would only cut the step. The second makes it final: the PSP model has no limiting of its terminal voltages, returns NaN at megavolts, and the NaN is carried into every retry. Tighter step control (`trtol` 1, `xtrtol` 3 or 5, a 0.3 ns step) or wire on the logic nets passes particular stops because the step across the edge is shorter and the first Newton iteration converges, which is why the stops come and go with small changes of the path.
+
+On the 2.2 V deck with `reltol` 1e-3 and a 1 ns step, each of these still stopped with the same NaN: 1 fF of wire on each of 21 nets of each path's state logic, window and predrivers at 2.3955 us (path b's x1 gate); the same with 0.3 fF on the inner nodes of each series stack at 2.3956 us (the latch's clock gate); a shunt on every node (`rshunt`) of 1e10 ohm at 1.996 us (a level shifter) and of 1e9 ohm at 2.726 us (another level shifter), in place of 1e12. With the sparse solver in place of KLU it stopped at 2.467 us. So none of them makes the looser settings usable, and the faster run that the CPU budget needs is not in reach by tolerances alone. The workarounds stay as they are (`rshunt`, the latch wire loads, `xtrtol` 7 and the 0.45 ns step): removing any of them would need a run showing that the stop does not return, and with the cause above every removal that lengthens a step across an edge makes it likelier.
+
+Every circuit figure in this section comes from the schematic, in the runs named above; ngspice is version 45 as installed.
