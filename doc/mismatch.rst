@@ -35,6 +35,14 @@ measured by ``benches/rect_post.py``. The start-up time is the search's end
      - no figure
      - no figure
      - no figure
+   * - tt, 1, ``xtrtol`` 5 (see below)
+     - 8, 8
+     - 70.49 %
+     - 0.000 %
+     - 2.042 V
+     - 11.30 us
+     - 29.3 uA
+     - 1698 s
    * - tt, 2
      - 9, 8
      - 70.96 %
@@ -97,7 +105,13 @@ exactly once a half-cycle with no reverse charge, and the codes kept lie in
 the middle of the trim range (5 to 9). The first tt draw stopped with a time
 step too small at 2.87 us, during start-up, so it gives no figure; this is
 the stop described in the note on the whole-circuit time step, and it stands
-on the pending list. Two draws finish their search after the 12 us that the
+on the pending list. The deck of that run, run again directly by ngspice with
+the testbench's ``xtrtol`` at 5 in place of 7 (the same draw, seed 1), ran
+through and calibrated: codes 8 and 8, PCE 70.49 %, no reverse charge,
+vlogic at least 1.147 V during the search and the reset held 1014 ns with
+vlogic in range (measured by ``benches/rect_post.py``, with two other rect
+runs on the machine). So every draw that runs calibrates, but the
+configuration's own run of draw 1 still gives no figure. Two draws finish their search after the 12 us that the
 start-up row allows at the nominal corners: tt draw 3 at 12.04 us and ss_hot
 draw 3 at 12.57 us. No row of this configuration judges the start-up, so the
 two stand on the pending list.

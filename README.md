@@ -41,7 +41,7 @@ The whole circuit (`rect`, 2.2 V peak, 18 kOhm, start-up search in co-simulation
 | Start field over final field (`field_ratio`) | 0.998 | 1.012 | 1.011 | 0.997 | within 3 % |
 | CPU time (`cpu_s`) | 1716 s | 1802 s | 1710 s | 1719 s | 15 minutes planned (not met) |
 
-A turn-off error of 0.0 ns means that the switch opened after the coil current had reversed and before the switch current crossed zero. The search ends in the middle of the trim range at every corner (codes 6 to 10). At 2.8 V peak every run of the same command stopped with a time step too small, at 4.79 us (tt), 6.00 us (ss_cold), 8.46 us (ss_hot) and 7.55 us (ff_hot), so pce_2v8_stretch has no figure; the previous path design (commit c67ae55) ran through at tt and ss_hot with 65.84 and 67.02 %. The runs were made with other simulations on the machine, up to 23 at once on its 8 cores.
+A turn-off error of 0.0 ns means that the switch opened after the coil current had reversed and before the switch current crossed zero. The search ends in the middle of the trim range at every corner (codes 6 to 10). At 2.8 V peak every run of the same command stopped with a time step too small, at 4.79 us (tt), 6.00 us (ss_cold), 8.46 us (ss_hot) and 7.55 us (ff_hot), so pce_2v8_stretch has no figure; the previous path design (commit c67ae55) ran through at tt and ss_hot with 65.84 and 67.02 %. Outside the configuration, the ss_hot 2.8 V deck with a 0.3 ns largest step ran through with 69.80 % (codes 7 and 7), while the tt deck so run stopped at 9.52 us (note on the whole-circuit time-step stops). The runs were made with other simulations on the machine, up to 23 at once on its 8 cores.
 
 ### Current budget
 
@@ -64,7 +64,7 @@ In the path testbench (`make pathbench`, tt, code 7, both paths at fixed codes o
 
 ### Mismatch in the whole circuit
 
-`make mismatch` runs rect with four fixed-seed mismatch draws at tt and at ss_hot. Seven of the eight draws calibrate, keeping codes 5 to 9, with PCE from 68.36 to 70.96 % and no reverse charge. The first tt draw stopped with a time step too small at 2.87 us, during start-up, and two draws finish their search after 12 us (12.04 and 12.57 us). The runs and their figures are in `doc/mismatch.rst`.
+`make mismatch` runs rect with four fixed-seed mismatch draws at tt and at ss_hot. Seven of the eight draws calibrate, keeping codes 5 to 9, with PCE from 68.36 to 70.96 % and no reverse charge. The first tt draw stopped with a time step too small at 2.87 us, during start-up; its deck run again with the testbench's xtrtol at 5 calibrated with codes 8 and 8 and 70.49 %. Two draws finish their search after 12 us (12.04 and 12.57 us), and in tt draw 3 the reset was released while vlogic was still under 1.08 V. The runs and their figures are in `doc/mismatch.rst`.
 
 ### Block testbenches
 

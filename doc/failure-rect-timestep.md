@@ -82,6 +82,8 @@ In the first, the time point 2.39489 us, 1 ns after the last accepted one, takes
 
 So the stop has two parts. The first is a Newton iteration that does not converge within one long step across a regenerating edge (the switch-state gates and predrivers of a path closing its switch, or a level shifter flipping), and diverges. That alone would only cut the step. The second makes it final: the PSP model has no limiting of its terminal voltages, returns NaN at megavolts, and the NaN is carried into every retry. Tighter step control (`trtol` 1, `xtrtol` 3 or 5, a 0.3 ns step) or wire on the logic nets passes particular stops because the step across the edge is shorter and the first Newton iteration converges, which is why the stops come and go with small changes of the path.
 
+The 2.8 V decks of the configuration's run (path in use, `reltol` 1e-4, `xtrtol` 7) were also run directly by ngspice with a 0.3 ns largest step in place of 0.45 ns: tt stopped at 9.515 us instead of 4.79 us, and ss_hot ran through, with 69.80 % PCE, codes 7 and 7, a 2.587 V rail and no reverse charge in 1598 s of CPU (measured by `benches/rect_post.py`). A shorter step moves the stops later without removing them, as the cause above predicts.
+
 On the 2.2 V deck with `reltol` 1e-3 and a 1 ns step, each of these still stopped with the same NaN: 1 fF of wire on each of 21 nets of each path's state logic, window and predrivers at 2.3955 us (path b's x1 gate); the same with 0.3 fF on the inner nodes of each series stack at 2.3956 us (the latch's clock gate); a shunt on every node (`rshunt`) of 1e10 ohm at 1.996 us (a level shifter) and of 1e9 ohm at 2.726 us (another level shifter), in place of 1e12. With the sparse solver in place of KLU it stopped at 2.467 us. So none of them makes the looser settings usable, and the faster run that the CPU budget needs is not in reach by tolerances alone. The workarounds stay as they are (`rshunt`, the latch wire loads, `xtrtol` 7 and the 0.45 ns step): removing any of them would need a run showing that the stop does not return, and with the cause above every removal that lengthens a step across an edge makes it likelier.
 
 Every circuit figure in this section comes from the schematic, in the runs named above; ngspice is version 45 as installed.
