@@ -17,11 +17,24 @@ The same deck at the nominal draw (the run folders' decks with the kit's mismatc
 
 ## Cause
 
-Three parts add up, read from the runs above and two scratch copies run the same way at tt:
+Three parts add up, read from the runs above and from scratch copies run the same way:
 
 - The window is nearly used by the nominal spread alone: the regulator's loop gain is kept low for its stability (its amplifier output rests one PMOS diode below the rail), so load and rail move vlogic by 113 mV at tt, and the corners put the nominal figures between 1.112 and 1.315 V.
-- vref itself varies by 19 to 29 mV (sigma) over the draws, about 4 % of 0.6 V, which the regulator's gain of about 2 turns into 40 to 60 mV at vlogic. vref adds 0.72 of a vgs to a PTAT drop made by a copy of the multiplier's current in 898 kOhm, and its tap carries the difference of two mirrored currents (xmp_vref and xmn_sink) in weak inversion, which the divider's 1.4 MOhm turns into millivolts. Which of these dominates was not separated: a copy with the sink and its source at four times the width and length changed the mirror ratio itself (vref fell to 0.31 V), so it says nothing about the spread.
-- In a scratch deck of the same two blocks at one dc point (2.04 V rail, 1 uA, 40 draws at tt), vlogic spreads by 66 mV (sigma) with the reference's own draw and by 39 mV with an ideal 0.6 V in place of vref; the rest is the regulator's own offset. A copy with the regulator's pair, mirrors and loads at four times the width and length cut the sigma at the low operating point at tt from 56 to 35 mV and left the high one at 46 mV (against 50 mV), because vref's share stays.
+- vref itself varies by 19 to 29 mV (sigma) over the draws, about 4 % of 0.6 V, which the regulator's gain of about 2 turns into 40 to 60 mV at vlogic. vref adds 0.72 of a vgs to a PTAT drop made by a copy of the multiplier's current in 898 kOhm, and the tap that joins them carries the difference of two mirrored currents (xmp_vref and xmn_sink).
+- The share of each part was read from copies in which the kit's mismatch was switched off (`mm_ok=0`) on one group of devices, each run by `signoff sim signoff/kaolect.toml supply_dc --corner tt --samples 40`:
+
+| Mismatch switched off in | vref sigma | vlogic sigma, 1.45 V and 15 uA | vlogic sigma, 2.8 V and 0.1 uA |
+|---|---|---|---|
+| nothing | 25.9 mV | 65.1 mV | 66.0 mV |
+| the multiplier's four devices | 24.4 mV | 81.3 mV | 58.9 mV |
+| the vgs branch (xmp_vgs, xmn_vgs) | 29.0 mV | 109 mV | 74.6 mV |
+| the PTAT source and the sink (xmp_vref, xmn_sink) | 20.6 mV | 100 mV | 58.7 mV |
+| the four resistors of the multiplier and vref | 29.4 mV | 76.7 mV | 77.0 mV |
+| all twelve of these | none | 60.0 mV | 37.8 mV |
+| the regulator with its divider | 25.9 mV | 46.1 mV | 54.4 mV |
+
+  Whether switching off one group leaves the other devices' draws as they were was not checked (the regulator's row, which comes after the reference, leaves vref's 40 values unchanged), and with 40 draws a sigma is known to about 11 %; two of the removals read higher than none. No single group carries vref's spread: each removal leaves 21 to 29 mV, and only all twelve together remove it, so it is spread over the multiplier, the vgs branch, the PTAT source and sink and the resistors. A copy with the PTAT source and the sink each made of eight parallel stacks of four unit devices (sixteen times the area, the same unit length) gave 21.4 mV at tt over 12 draws, against 24.0 mV. With vref's mismatch gone, the regulator's own offset still spreads vlogic by 38 mV at the high point; the low point has draws in which the pass device runs out of gate drive at the 1.45 V rail (0.744 V in ss_cold draw 3, whose gate sits at 0.43 V).
+- A copy with the regulator's pair, mirrors and loads at four times the width and length cut the sigma at the low operating point at tt from 56 to 35 mV and left the high one at 46 mV (against 50 mV), over 12 draws, because vref's share stays.
 
 ## Fix
 
