@@ -78,7 +78,7 @@ Every circuit figure in this section comes from the schematic, in the runs named
 - the tt deck at 2.2 V with `reltol` 1e-3 and a 1 ns largest step, which stops at 2.394 us after 47 s of CPU;
 - the tt deck at 2.8 V with the configuration's settings (`reltol` 1e-4, 0.45 ns, `xtrtol` 7), which stops at 4.79 us.
 
-In the first, the time point 2.39489 us, 1 ns after the last accepted one, takes all 101 Newton iterations that ngspice allows there (setting `itl4` to 3 or 10 left it at 101; 300 gave 301). For about 45 iterations the state logic and predrivers of path a move without settling (the predriver outputs by up to 15 V, `on` by 2.4 V); then within five iterations the node voltages jump to -188 V, 9.4 kV and 0.57 MV, and at those voltages the PSP model of a PMOS in the gate x2 (`xpa.xx2.xpc`) returns NaN residuals. The solution is NaN from then on. ngspice rejects the point and retries with an eighth of the step, thirteen times down to 1.25e-21 s, but every one of the 101 evaluations of every retry already has NaN on all its node voltages, so no step is small enough. This fits the ngspice source as read in a public copy (not checked to be version 45's): after a rejected point the transient loop does not put back the last accepted solution, and the compiled-model load passes that solution vector, now holding the failed iterate, to the model as its terminal voltages, where ngspice's own device models predict theirs from stored states. In the 2.8 V deck the first NaN comes the same way, at 4.7907 us, from NMOS devices of the level shifters (`xus.xleg_en`, `xua1.xout_n`) evaluated at node voltages of 1.4 MV and -53 MV.
+In the first, the time point 2.39489 us, 1 ns after the last accepted one, takes all 101 Newton iterations that ngspice allows there (setting `itl4` to 3 or 10 left it at 101; 300 gave 301). For about 45 iterations the state logic and predrivers of path a move without settling (the predriver outputs by up to 15 V, `on` by 4 V); then within five iterations the node voltages jump to -188 V, 9.4 kV and 0.57 MV, and at those voltages the PSP model of a PMOS in the gate x2 (`xpa.xx2.xpc`) returns NaN residuals. The solution is NaN from then on. ngspice rejects the point and retries with an eighth of the step, thirteen times down to 1.25e-21 s, but every one of the 101 evaluations of every retry already has NaN on all its node voltages, so no step is small enough. This fits the ngspice source as read in a public copy (not checked to be version 45's): after a rejected point the transient loop does not put back the last accepted solution, and the compiled-model load passes that solution vector, now holding the failed iterate, to the model as its terminal voltages, where ngspice's own device models predict theirs from stored states. In the 2.8 V deck the first NaN comes the same way, at 4.7907 us, from NMOS devices of the level shifters (`xus.xleg_en`, `xua1.xout_n`) evaluated at node voltages of 1.4 MV and -53 MV.
 
 So the stop has two parts. The first is a Newton iteration that does not converge within one long step across a regenerating edge (the switch-state gates and predrivers of a path closing its switch, or a level shifter flipping), and diverges. That alone would only cut the step. The second makes it final: the PSP model has no limiting of its terminal voltages, returns NaN at megavolts, and the NaN is carried into every retry. Tighter step control (`trtol` 1, `xtrtol` 3 or 5, a 0.3 ns step) or wire on the logic nets passes particular stops because the step across the edge is shorter and the first Newton iteration converges, which is why the stops come and go with small changes of the path.
 
