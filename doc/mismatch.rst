@@ -109,8 +109,8 @@ on the pending list. The deck of that run, run again directly by ngspice with
 the testbench's ``xtrtol`` at 5 in place of 7 (the same draw, seed 1), ran
 through and calibrated: codes 8 and 8, PCE 70.49 %, no reverse charge,
 vlogic at least 1.147 V during the search and the reset held 1014 ns with
-vlogic in range (measured by ``benches/rect_post.py``, with two other rect
-runs on the machine). So every draw that runs calibrates, but the
+vlogic in range (measured by ``benches/rect_post.py``, 1698 s of CPU with
+up to four other simulations on the machine). So every draw that runs calibrates, but the
 configuration's own run of draw 1 still gives no figure. Two draws finish their search after the 12 us that the
 start-up row allows at the nominal corners: tt draw 3 at 12.04 us and ss_hot
 draw 3 at 12.57 us. No row of this configuration judges the start-up, so the

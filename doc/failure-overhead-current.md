@@ -52,7 +52,7 @@ With attempt 1 in a copy of the path, `signoff sim signoff/kaolect.toml rect --c
 
 From 45 to 35 um the gate charge falls by 0.4 uA in all but the conduction loss grows by more, so PCE falls by 1.5 points. The 45 um switch gives the highest PCE of the runs that ran through. The stops are those of the note on the whole-circuit time-step stops.
 
-On the path in use (quarter-m1 trim units, its logic at the sizes in the netlist), copies with the switch at 45 um (8 fingers) and 65 um (12 fingers) were run by `signoff sim signoff/kaolect.toml rect --corner tt --at vpk=2.2`, with one other rect run beside each; the 55 um row is the run of the README's table:
+On the path in use (quarter-m1 trim units, its logic at the sizes in the netlist), copies with the switch at 45 um (8 fingers) and 65 um (12 fingers) were run by `signoff sim signoff/kaolect.toml rect --corner tt --at vpk=2.2`, side by side with up to five other simulations on the machine; the 55 um row is the run of the README's table:
 
 | Switch | PCE | Overhead | Codes | Rail | CPU |
 |---|---|---|---|---|---|
