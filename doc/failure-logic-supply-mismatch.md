@@ -36,6 +36,19 @@ Three parts add up, read from the runs above and from scratch copies run the sam
   Whether switching off one group leaves the other devices' draws as they were was not checked (the regulator's row, which comes after the reference, leaves vref's 40 values unchanged), and with 40 draws a sigma is known to about 11 %; two of the removals read higher than none. No single group carries vref's spread: each removal leaves 21 to 29 mV, and only all twelve together remove it, so it is spread over the multiplier, the vgs branch, the PTAT source and sink and the resistors. A copy with the PTAT source and the sink each made of eight parallel stacks of four unit devices (sixteen times the area, the same unit length) gave 21.4 mV at tt over 12 draws, against 24.0 mV. With vref's mismatch gone, the regulator's own offset still spreads vlogic by 38 mV at the high point; the low point has draws in which the pass device runs out of gate drive at the 1.45 V rail (0.744 V in ss_cold draw 3, whose gate sits at 0.43 V).
 - A copy with the regulator's pair, mirrors and loads at four times the width and length cut the sigma at the low operating point at tt from 56 to 35 mV and left the high one at 46 mV (against 50 mV), over 12 draws, because vref's share stays.
 
+## Attempts
+
+Each is a scratch copy judged only at dc by `signoff sim signoff/kaolect.toml supply_dc` (12 draws at each of the four corners, and `--samples 0` for the nominal draw); none was run in the supply, ref or rect testbenches, so its stability, start-up and ramp behaviour are not known, and none was kept.
+
+| Copy | Nominal, low and high point | vref sigma at tt | vlogic sigma at tt, low / high | Draws outside 1.08 to 1.32 V |
+|---|---|---|---|---|
+| the circuit in use | 1.112 to 1.193 V / 1.200 to 1.315 V | 24.0 mV | 56 / 50 mV | 9 low, 16 high |
+| 1. regulator pair, mirrors and loads at four times the width and length | not run | 24.0 mV | 35 / 46 mV | not counted |
+| 2. PTAT source and sink as eight parallel stacks of four units | 1.123 to 1.207 V / 1.206 to 1.338 V | 21.4 mV | 73 / 59 mV | not counted |
+| 3. every MOS of the reference but the start-up keeper, and the regulator's pair, mirrors and loads, at twice the width and twice the length | 1.093 to 1.180 V / 1.150 to 1.268 V | 12.6 mV | 28 / 26 mV | 5 low, 3 high |
+
+The third halves the mismatch, as four times the area should, and still leaves 8 of 48 draws outside: the nominal points already span 1.093 to 1.268 V over the corners, the rail and the load, and at ss_cold and the 1.45 V rail the low point spreads most (sigma 56 mV), where in the circuit in use ss_cold draw 3 fell to 0.744 V with the pass gate already at 0.43 V. So larger devices alone do not close the rows; the regulator needs more loop gain at dc, and headroom at the lowest rail, without losing its phase margin.
+
 ## Fix
 
 None yet. It needs a reference whose vref does not rest on weak-inversion mirror ratios into a high-impedance tap, and a regulator with more loop gain or larger devices, each checked again for the supply's phase margin and start-up. The project rows supply_draws_low and supply_draws_high judge the draws from now on, and both stand on the pending list with the figures above; the whole-circuit draw with the reset released before vlogic was in range stands there too.
