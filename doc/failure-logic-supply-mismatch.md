@@ -47,7 +47,7 @@ Each is a scratch copy judged at dc by `signoff sim signoff/kaolect.toml supply_
 | 2. PTAT source and sink as eight parallel stacks of four units | 1.123 to 1.207 V / 1.206 to 1.338 V | 21.4 mV | 73 / 59 mV | not counted |
 | 3. every MOS of the reference but the start-up keeper, and the regulator's pair, mirrors and loads, at twice the width and twice the length | 1.093 to 1.180 V / 1.150 to 1.268 V | 12.6 mV | 28 / 26 mV | 5 low, 3 high |
 
-The third halves the mismatch, as four times the area should, and still leaves 8 of 48 draws outside: the nominal points already span 1.093 to 1.268 V over the corners, the rail and the load, and at ss_cold and the 1.45 V rail the low point spreads most (sigma 56 mV), where in the circuit in use ss_cold draw 3 fell to 0.744 V with the pass gate already at 0.43 V. In the transient testbenches (`signoff sim signoff/kaolect.toml ref supply por --samples 0`, four corners) the third copy starts its reference and keeps the power-on thresholds (1.363 to 1.576 V), but the regulator's phase margin falls to 26 deg at ff_hot (26 to 63 deg over the corners, against 45), vlogic reaches 1.72 V at every corner (supply_high) and 1.02 V at ff_hot (supply_low): the larger devices slow the regulator's amplifier. So larger devices alone do not close the rows; the regulator needs more loop gain at dc, and headroom at the lowest rail, without losing its phase margin.
+The third halves the mismatch, as four times the area should, and still leaves 8 of 48 draws outside: the nominal points already span 1.093 to 1.268 V over the corners, the rail and the load, and at ss_cold and the 1.45 V rail the low point spreads most (sigma 56 mV), where in the circuit in use ss_cold draw 3 fell to 0.744 V with the pass gate already at 0.43 V. In the transient testbenches (`signoff sim signoff/kaolect.toml ref supply por --samples 0`, four corners) the third copy starts its reference and keeps the power-on thresholds (1.363 to 1.576 V), but the regulator's phase margin falls to 26 deg at ff_hot (26 to 63 deg over the corners, against 45), vlogic reaches 1.72 V at every corner (supply_high) and 1.02 V at ff_hot (supply_low); the larger devices' capacitance at the amplifier's nodes is the likely cause, which was not traced. So larger devices alone do not close the rows; the regulator needs more loop gain at dc, and headroom at the lowest rail, without losing its phase margin.
 
 ## Fix
 
