@@ -43,6 +43,13 @@ xct vinp vinn cap_cmim w=181u l=181u
 rfloat vinn 0 1g
 xn vinp vinn 0 rect_nmos
 
+* paths. They stand right after rect_nmos and before the reference, in the
+* order of the whole circuit's top level: ngspice draws each device's mismatch
+* in the order of the netlist, so a draw's seed then gives the rectifier, the
+* paths and the reference of this testbench the same mismatch as in rect
+xpa vinp out_a rail 0 ibias_a ready a3 a2 a1 a0 toff_a path
+xpb vinn out_b rail 0 ibias_b ready b3 b2 b1 b0 toff_b path
+
 * input peak of each half-cycle, sampled near its end
 btrack 0 track i=10m*max(abs(v(vinp) - v(vinn)) - v(track), 0) - 10m*v(track)*pow(max(cos(2*{omega}*time), 0), 40)
 ctrack track 0 1p
@@ -104,9 +111,7 @@ rb2 b2s b2 2k
 rb1 b1s b1 2k
 rb0 b0s b0 2k
 
-* paths
-xpa vinp out_a rail 0 ibias_a ready a3 a2 a1 a0 toff_a path
-xpb vinn out_b rail 0 ibias_b ready b3 b2 b1 b0 toff_b path
+* paths: instantiated after rect_nmos, above
 vsw_a out_a rail 0
 vsw_b out_b rail 0
 
