@@ -134,3 +134,49 @@ reset_hold_draws). The settling count of 64 clock cycles
 before the search was not shortened to make up for it: in tt draw 4 the rail
 enters its 3 % band only 1.79 us before the search starts, and its ratio at
 the end of the search is already 0.974.
+
+Draws shared with the cmp testbench
+-----------------------------------
+
+The cmp testbench instantiates the paths and the reference in the order of
+the whole circuit's top level, so draw k of ``make mismatch`` and draw k of
+the cmp configuration at the same corner give these devices the same
+mismatch (note on the cmp draws shared with rect). The codes that the
+search kept above can so be set beside the zero-current codes of the same
+draws at 18 kOhm, from ``signoff sim signoff/kaolect.toml cmp --corner
+tt,ss_cold,ss_hot,ff_hot`` on the same netlist (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, draw
+     - Codes kept in rect (a, b)
+     - Zero-current codes in cmp, 18 kOhm (a, b)
+   * - tt, 1 (``xtrtol`` 5)
+     - 8, 8
+     - 7.94, 8.48
+   * - tt, 2
+     - 9, 8
+     - 8.86, 8.52
+   * - tt, 3
+     - 8, 7
+     - 8.39, 7.75
+   * - tt, 4
+     - 8, 7
+     - 8.54, 8.06
+   * - ss_hot, 1
+     - 6, 6
+     - 5.53, 5.97
+   * - ss_hot, 2
+     - 6, 6
+     - 6.27, 6.14
+   * - ss_hot, 3
+     - 6, 5
+     - 5.82, 5.51
+   * - ss_hot, 4
+     - 6, 6
+     - 6.10, 5.80
+
+Every kept code lies within one code of the zero-current code that the cmp
+testbench measures for the same path and draw.
+

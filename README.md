@@ -82,22 +82,22 @@ Each from `signoff sim signoff/kaolect.toml BENCH --corner tt --samples 0`.
 
 ### Paths
 
-The cmp testbench puts the reference and both paths on the coil, rect_nmos and the rail of the whole circuit, and steps the trim codes at 18 and 180 kOhm. The figures come from `signoff sim signoff/kaolect.toml cmp --corner tt,ss_cold,ss_hot,ff_hot`, which runs the nominal draw and 12 mismatch draws at each corner with the same decks as the sign-off run.
+The cmp testbench puts the reference and both paths on the coil, rect_nmos and the rail of the whole circuit, and steps the trim codes at 18 and 180 kOhm. Its paths and reference stand in the order of the whole circuit's top level, so each draw has the same mismatch in these devices as the draw of the same seed in rect. The figures come from `signoff sim signoff/kaolect.toml cmp --corner tt,ss_cold,ss_hot,ff_hot` with the testbench order of commit 63a9120, which runs the nominal draw and 12 mismatch draws at each corner with the same decks as the sign-off run.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Threshold step, smallest (`step_min_mv`, nominal) | 27.42 mV | 24.07 mV | 28.61 mV | 36.64 mV | above 0 (dac_monotone) |
-| Threshold step, smallest over the draws | 17.83 mV | 16.93 mV | 21.52 mV | 28.41 mV | printed |
+| Threshold step, smallest (`step_min_mv`, nominal) | 27.45 mV | 24.12 mV | 28.61 mV | 36.62 mV | above 0 (dac_monotone) |
+| Threshold step, smallest over the draws | 24.16 mV | 20.35 mV | 22.10 mV | 31.40 mV | printed |
 | Earliest closure after the rail crossing (`ton_error_min_ns`, nominal) | 1.49 ns | 1.73 ns | 2.16 ns | 1.24 ns | at least 0 (turn_on_late) |
 | Latest closure after the rail crossing (`ton_error_max_ns`, nominal) | 2.14 ns | 2.35 ns | 2.92 ns | 2.10 ns | at most 1.0 ns at tt (not met) |
-| Zero-current code, nominal, 18 / 180 kOhm | 8.12 / 10.33 | 5.63 / 9.13 | 5.63 / 8.79 | 9.81 / 11.36 | printed |
-| Zero-current code, lowest of the draws (`code_zero_min`) | 6.00 | 2.82 | 4.14 | 8.36 | at least 1 |
-| Zero-current code, highest of the draws (`code_zero_max`) | 11.50 | 10.29 | 9.59 | 12.32 | at most 14 |
-| Draws with a figure | 12 of 12 | 12 of 12 | 12 of 12 | 12 of 12 | every draw |
-| Threshold at the power-on code over the draws (`threshold_mid_mv`) | 163 to 178 mV | 158 to 175 mV | 187 to 198 mV | 161 to 172 mV | printed |
-| CPU time (`cpu_s`, nominal) | 136 s | 131 s | 129 s | 125 s | printed |
+| Zero-current code of path a, nominal, 18 / 180 kOhm | 8.12 / 10.33 | 5.63 / 9.13 | 5.63 / 8.79 | 9.81 / 11.36 | printed |
+| Zero-current code, lowest of the draws (`code_zero_min`) | 6.91 | 4.11 | 4.53 | 8.94 | at least 1 |
+| Zero-current code, highest of the draws (`code_zero_max`) | 11.25 | 9.83 | 9.48 | 12.17 | at most 14 |
+| Draws with a figure | 12 of 12 | 11 of 12 | 12 of 12 | 12 of 12 | every draw (not met at ss_cold) |
+| Threshold at the power-on code over the draws (`threshold_mid_mv`) | 162 to 181 mV | 160 to 176 mV | 187 to 198 mV | 158 to 210 mV | printed |
+| CPU time (`cpu_s`, nominal) | 131 s | 121 s | 111 s | 115 s | printed |
 
-The zero-current codes lie between 2.8 and 12.3 over all 52 runs, so trim_range_low and trim_range_high are met on the schematic with 1.8 and 1.7 codes to spare. These runs were made before the testbench learnt to bound a step across a code decided on the top of its hump; no run among the 52 has such a pair of codes, so the new rule adds nothing to them, and the nominal tt run of the final testbench gives the same figures. With the planted dac fault, the tt run reads a step of at most -178.3 mV from code 7 to code 8 (code 8 decides on the top of its hump). The crossings are recorded in `doc/crossings.rst`.
+The zero-current codes of the 47 draws that give a figure lie between 4.1 and 12.2. Draw 9 at ss_cold gives none: one half-cycle of its 18 kOhm sweep peaks at 2.270 V, 4 mV above the 3 % band that the testbench holds its input to, so the run stops without a figure, and trim_range_low and trim_range_high, which must hold in every draw, stand on the pending list. Before the paths were moved ahead of the reference, the same configuration drew other mismatch for them, and all 52 runs gave codes between 2.8 and 12.3. With the planted dac fault (sign-off run of commit c7fc609, nominal draw), the tt run reads a step of at most -178.3 mV from code 7 to code 8 (code 8 decides on the top of its hump). The crossings are recorded in `doc/crossings.rst`.
 
 ### Open rows
 
