@@ -177,6 +177,6 @@ tt,ss_cold,ss_hot,ff_hot`` on the same netlist (schematic):
      - 6, 6
      - 6.10, 5.80
 
-Every kept code lies within one code of the zero-current code that the cmp
+Every kept code lies within 1.1 codes of the zero-current code that the cmp
 testbench measures for the same path and draw.
 
