@@ -106,6 +106,7 @@ The zero-current codes of the 47 draws that give a figure lie between 4.1 and 12
 - PCE is met on the schematic at every corner but is specified on the extracted paths, which are not drawn. The margin for the drawn paths is short of the 70 % aimed for at ff_hot (68.9 %) and ss_hot (69.2 %).
 - The overhead current is 28.9 uA against 24 uA at tt. A copy with smaller logic gates and a 45 um switch reached 26.3 uA but moved the ss_cold codes below the trim range, so it was not kept (note on the overhead current).
 - The switch closes 2.14 ns after the rail crossing at tt against 1.0 ns (turn_on_prompt).
+- The trim range rows must hold in every draw, and ss_cold draw 9 of the cmp testbench gives no figure, because one half-cycle of its sweep peaks 4 mV above the testbench's 3 % band; the other 47 draws give codes from 4.1 to 12.2 (note on the cmp draws shared with rect).
 - With the planted dac fault the cmp testbench fails dac_monotone at tt, ss_cold and ss_hot (-178 to -157 mV), but at ff_hot the input peak leaves its band and the run gives no value, so the fault check fails in the sign-off run.
 - Every rect run at 2.8 V peak, and one mismatch draw at tt, stops with a time step too small: a Newton iteration across a regenerating edge diverges to megavolts, where the PSP model returns NaN, and every retry starts from that NaN (note on the whole-circuit time-step stops).
 - The logic supply with its reference leaves its 1.08 to 1.32 V window in 24 of 48 mismatch draws at dc, and in one whole-circuit draw the reset was released before vlogic reached 1.08 V; two mismatch draws finish start-up after 12 us (note on the logic supply in mismatch draws, `doc/mismatch.rst`).
