@@ -140,9 +140,13 @@ Cases of the second review
        the middle of the hump where the switch voltage peaks, and a closure
        also needs the input within about 0.6 V of the rail.
      - ``cmp`` prints blanked_codes and leaves those codes out of its step
-       and delay figures; ``rect`` prints pulse_width_ns and closures; the
-       model with turn-on error and the blanking, and the worst ``cmp``
-       draw in the whole circuit, are not built yet (pending).
+       and delay figures; ``rect`` prints pulse_width_ns and closures. The
+       cmp draws share their mismatch with rect's, and the draw with the
+       most codes inside the blanking (ff_hot draw 2), the one with the
+       lowest code and the one without a figure ran in the whole circuit:
+       each closes once a half-cycle with no reverse charge (note on the
+       cmp draws shared with rect). The model with turn-on error and the
+       blanking is not built yet (pending).
 
 Findings on the first cut
 -------------------------

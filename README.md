@@ -97,7 +97,7 @@ The cmp testbench puts the reference and both paths on the coil, rect_nmos and t
 | Threshold at the power-on code over the draws (`threshold_mid_mv`) | 162 to 181 mV | 160 to 176 mV | 187 to 198 mV | 158 to 210 mV | printed |
 | CPU time (`cpu_s`, nominal) | 131 s | 121 s | 111 s | 115 s | printed |
 
-The zero-current codes of the 47 draws that give a figure lie between 4.1 and 12.2. Draw 9 at ss_cold gives none: one half-cycle of its 18 kOhm sweep peaks at 2.270 V, 4 mV above the 3 % band that the testbench holds its input to, so the run stops without a figure, and trim_range_low and trim_range_high, which must hold in every draw, stand on the pending list. Before the paths were moved ahead of the reference, the same configuration drew other mismatch for them, and all 52 runs gave codes between 2.8 and 12.3. With the planted dac fault (sign-off run of commit c7fc609, nominal draw), the tt run reads a step of at most -178.3 mV from code 7 to code 8 (code 8 decides on the top of its hump). The crossings are recorded in `doc/crossings.rst`.
+The zero-current codes of the 47 draws that give a figure lie between 4.1 and 12.2. Draw 9 at ss_cold gives none: one half-cycle of its 18 kOhm sweep peaks at 2.270 V, 4 mV above the 3 % band that the testbench holds its input to, so the run stops without a figure, and trim_range_low and trim_range_high, which must hold in every draw, stand on the pending list. Run in the whole circuit from their rect decks with the same seeds, the draw with the lowest code (ss_cold draw 10), this draw and the draw with the most codes inside the blanking time (ff_hot draw 2) each calibrate, close once a half-cycle and carry no reverse charge (72.36, 72.35 and 68.82 % PCE; note on the cmp draws shared with rect). Before the paths were moved ahead of the reference, the same configuration drew other mismatch for them, and all 52 runs gave codes between 2.8 and 12.3. With the planted dac fault (sign-off run of commit c7fc609, nominal draw), the tt run reads a step of at most -178.3 mV from code 7 to code 8 (code 8 decides on the top of its hump). The crossings are recorded in `doc/crossings.rst`.
 
 ### Open rows
 

@@ -14,4 +14,16 @@ In `benches/cmp.sp` the paths now stand right after rect_nmos and before the ref
 
 The change gives the cmp configuration a new set of 48 draws. `signoff sim signoff/kaolect.toml cmp --corner tt,ss_cold,ss_hot,ff_hot` with it (schematic) gave the same nominal figures as before within 0.05 mV of step, and zero-current codes from 4.11 to 12.17 over 47 draws, against 2.82 to 12.32 over the former 48. Draw 9 at ss_cold gives no figure: one half-cycle of its 18 kOhm sweep peaks at 2.270 V, 4 mV above the 3 % band to which the testbench holds its input, and the run stops as it must. The rows trim_range_low and trim_range_high, which must hold in every draw, therefore stand on the pending list with that draw; the testbench's band is not widened.
 
+## The worst draws in the whole circuit
+
+With the draws shared, three cmp draws were run in the whole circuit: the one with the lowest zero-current code (ss_cold draw 10, path a at 4.11), the one that gives no figure (ss_cold draw 9), and the one with the most codes deciding inside the blanking time (ff_hot draw 2, three codes, the second review's case 2). Each is the rect deck of `signoff sim signoff/kaolect.toml rect --corner CORNER --at vpk=2.2` with the kit's mismatch sections and `.option seed=K`, which is how the configuration's own draws differ from its nominal run, run directly by ngspice and measured by `benches/rect_post.py`, with up to ten other simulations on the machine:
+
+| Draw | cmp zero-current codes, 18 kOhm (a, b) | Codes kept (a, b) | PCE | Reverse charge | Closures a half-cycle | Start-up | Reset held with vlogic in range | Lowest vlogic in the search | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold, 10 | 4.11, 5.43 | 4, 6 | 72.36 % | 0 % | 1 | 11.46 us | 907 ns | 1.172 V | 1810 s |
+| ss_cold, 9 | no figure | 5, 6 | 72.35 % | 0 % | 1 | 11.46 us | 0 ns | 1.047 V | 1782 s |
+| ff_hot, 2 (`xtrtol` 5) | 10.34, 10.19 | 10, 10 | 68.82 % | 0 % | 1 | 9.08 us | 473 ns | 1.158 V | 1896 s |
+
+All three calibrate, close each switch once a half-cycle and carry no reverse charge. The ff_hot deck with the testbench's `xtrtol` of 7 stopped with a time step too small at 3.012 us (note on the whole-circuit time-step stops), so the row above comes from the same deck with `xtrtol` 5. In ss_cold draw 9 the logic supply fell to 1.047 V during the search and the reset was released before vlogic reached 1.08 V, the failure of the note on the logic supply in mismatch draws.
+
 Every figure in this note comes from the schematic, in the runs named above.
