@@ -109,7 +109,7 @@ The zero-current codes of the 47 draws that give a figure lie between 4.1 and 12
 - The trim range rows must hold in every draw, and ss_cold draw 9 of the cmp testbench gives no figure, because one half-cycle of its sweep peaks 4 mV above the testbench's 3 % band; the other 47 draws give codes from 4.1 to 12.2 (note on the cmp draws shared with rect).
 - With the planted dac fault the cmp testbench fails dac_monotone at tt, ss_cold and ss_hot (-178 to -157 mV), but at ff_hot the input peak leaves its band and the run gives no value, so the fault check fails in the sign-off run.
 - Every rect run at 2.8 V peak, and one mismatch draw at tt, stops with a time step too small: a Newton iteration across a regenerating edge diverges to megavolts, where the PSP model returns NaN, and every retry starts from that NaN (note on the whole-circuit time-step stops).
-- The logic supply with its reference leaves its 1.08 to 1.32 V window in 24 of 48 mismatch draws at dc, and in one whole-circuit draw the reset was released before vlogic reached 1.08 V; two mismatch draws finish start-up after 12 us (note on the logic supply in mismatch draws, `doc/mismatch.rst`).
+- The logic supply with its reference leaves its 1.08 to 1.32 V window in 24 of 48 mismatch draws at dc, and in two whole-circuit draws (tt draw 3, ss_cold draw 9) the reset was released before vlogic reached 1.08 V; two mismatch draws finish start-up after 12 us (note on the logic supply in mismatch draws, `doc/mismatch.rst`).
 - One rect run takes 28.5 to 30 minutes of CPU against 15, because every looser tolerance stops with a time step too small, so the whole of CI takes 37 to 41 minutes on 8 cores (37.3 minutes for `.ci/run` on a clean clone of commit c7fc609).
 - The behavioural model, the logic testbench and flow, the drawn paths, the datasheet and their faults are not built yet.
 
