@@ -111,7 +111,7 @@ rb2 b2s b2 2k
 rb1 b1s b1 2k
 rb0 b0s b0 2k
 
-* paths: instantiated after rect_nmos, above
+* each path's output into the rail through a 0 V sense source
 vsw_a out_a rail 0
 vsw_b out_b rail 0
 

@@ -12,7 +12,7 @@ ngspice draws each device's mismatch in the order of the flattened netlist. The 
 
 In `benches/cmp.sp` the paths now stand right after rect_nmos and before the reference. Printed from the decks of the same seed at tt (seed 3) and at ss_cold (seed 10), the threshold shifts of the devices printed (m1 and m2 of path a, m1, m2 and a DAC unit of path b, the reference's NMOS diode, rect_nmos) are then the same in cmp and rect to every digit, so a cmp draw's seed gives its paths and reference the same mismatch in rect.
 
-The change gives the cmp configuration a new set of 48 draws. `signoff sim signoff/kaolect.toml cmp --corner tt,ss_cold,ss_hot,ff_hot` with it (schematic) gave the same nominal figures as before within 0.05 mV of step, and zero-current codes from 4.11 to 12.17 over 47 draws, against 2.82 to 12.32 over the former 48. Draw 9 at ss_cold gives no figure: one half-cycle of its 18 kOhm sweep peaks at 2.270 V, 4 mV above the 3 % band to which the testbench holds its input, and the run stops as it must. The rows trim_range_low and trim_range_high, which must hold in every draw, therefore stand on the pending list with that draw; the testbench's band is not widened.
+The change gives the cmp configuration a new set of 48 draws. `signoff sim signoff/kaolect.toml cmp --corner tt,ss_cold,ss_hot,ff_hot` with it (schematic) gave the same nominal figures as before within 0.05 mV of step, and zero-current codes from 4.11 to 12.17 over 47 draws, against 2.82 to 12.32 over the former 48. Draw 9 at ss_cold gives no figure: one half-cycle of its 18 kOhm sweep peaks at 2.270 V, 4 mV above the 3 % band to which the testbench holds its input, and the run stops as it must. Its deck, run again by ngspice with every half-cycle's peak printed, shows why: the field is held while the codes are swept from 15 down to 0, and the peaks rise steadily from 2.18 to 2.21 V at the top codes to 2.27 V at code 0, which opens the switch so early that the rectifier loads the tank less; the rise ends 3.2 % above vpk, where the other draws end within 3 %. The zero-current code of this draw lies near 5 and 6, the codes that the whole circuit keeps with it (below). The rows trim_range_low and trim_range_high, which must hold in every draw, therefore stand on the pending list with that draw; the testbench's band is not widened.
 
 ## The worst draws in the whole circuit
 
