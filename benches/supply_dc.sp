@@ -22,9 +22,9 @@ rlogic vlogic 0 {rlogic} ; 15 uA of logic at 1.2 V, a resistor so that a starved
 * a failed operating point is an ngspice error, which voids the run; a reference that
 * has not started (ready low) gives a vlogic that means nothing, so it fails too
 op
-let ready_low = v(ready)
-if ready_low < 0.5*1.45
-  echo "supply_dc: the reference is not running at the 1.45 V rail (ready low)"
+let ready_low = v(ready) - 0.5*v(rail)
+if ready_low < 0
+  echo "supply_dc: the reference is not running at the low rail (ready low)"
   quit 1
 end
 echo "vlogic_low_v = $&v(vlogic)"
@@ -33,9 +33,9 @@ alterparam vrail=2.8
 alterparam rlogic=12meg
 reset
 op
-let ready_high = v(ready)
-if ready_high < 0.5*2.8
-  echo "supply_dc: the reference is not running at the 2.8 V rail (ready low)"
+let ready_high = v(ready) - 0.5*v(rail)
+if ready_high < 0
+  echo "supply_dc: the reference is not running at the high rail (ready low)"
   quit 1
 end
 echo "vlogic_high_v = $&v(vlogic)"
