@@ -16,7 +16,7 @@ xwi win winb vdd vss path_inv wn=1u wp=1u
 * tail: 4 uA while the window is open, 62.5 nA idle
 xmi1 ng ibias vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one unit, 62.5 nA, keeps m1 just on
 xms1 ng win nt1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmt1 nt1 ibias vss vss sg13_hv_nmos w=32u l=2u ng=64 as=5.53p ad=5.44p ps=56.3u pd=54.4u ; 64 units
+xmt1 nt1 ibias vss vss sg13_hv_nmos w=32u l=2u ng=8 as=5.76p ad=4.48p ps=39.2u pd=29.12u ; 64 units' width in eight 4u fingers, so the row stays short
 
 * common-gate pair: m1 senses the rail, m2 the switch node. While the
 * switch is off, the m1 and m3 currents in rs lower their sources and with
@@ -30,9 +30,9 @@ xm2 cmp ng vin vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u 
 * of m1's current plus the dac: twice m2's current against the whole copy
 * while the switch is off, half of it against 0.6875 of the copy while it
 * is on, which is the fixed part of the turn-off threshold
-xmnd cmp cmp vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; strong inversion for matching
-xmn3 out2 cmp vss vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half, always
-xmn4 out2 cmp n4 vss sg13_hv_nmos w=1.5u l=1u ng=3 as=0.26p ad=0.26p ps=2.6u pd=2.6u ; 1.5x more while off, in 0.5u fingers
+xmnd cmp cmp vss vss sg13_hv_nmos w=2u l=1u ng=4 as=0.51p ad=0.34p ps=4.02u pd=2.68u ; strong inversion for matching; 0.5u units, doubled so every mirror device has an even count for the common centroid
+xmn3 out2 cmp vss vss sg13_hv_nmos w=1u l=1u ng=2 as=0.26p ad=0.17p ps=2.6u pd=1.68u ; half, always
+xmn4 out2 cmp n4 vss sg13_hv_nmos w=3u l=1u ng=6 as=0.68p ad=0.51p ps=5.36u pd=4.02u ; 1.5x more while off, in 0.5u fingers
 xmn4s n4 onb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmp3 out2 ng s1 vdd sg13_hv_pmos w=2.75u l=0.5u as=0.94p ad=0.94p ps=6.18u pd=6.18u ; 0.6875 of m1, always
 xmp3o np3 ng s1 vdd sg13_hv_pmos w=1.25u l=0.5u as=0.43p ad=0.43p ps=3.18u pd=3.18u ; the other 0.3125, while off: the codes sit 1.25 lower, centred over the corners
@@ -89,10 +89,6 @@ xtf toff ngd vdd vss path_inv wn=0.5u wp=1u ; latch strobe input, high while off
 * switch, about 140 ohm at a 2.1 V rail
 xsw vin gate vout vout sg13_hv_pmos w=55u l=0.4u ng=10 as=12.1p ad=10.4p ps=70.4u pd=58.8u
 
-* estimated wire loads
-xcw_gate gate vss cparasitic c=10f
-xcw_out2 out2 vss cparasitic c=2f
-xcw_toff toff vss cparasitic c=5f
 .ends path
 
 .subckt path_inv y a vdd vss wn=0.5u wp=1u l=0.45u

@@ -1,0 +1,452 @@
+import os
+
+import pya
+
+OUT_GDS = "build/gds/path.gds"
+OUT_PNG = "doc/path_layout.png"
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Metal3.text": (30, 25),
+    "NWell": (31, 0), "ThickGateOx": (44, 0), "pSD": (14, 0),
+}
+
+# rules used below (um)
+CUT = 0.19
+PAD = 0.30
+WIRE = 0.30
+WIRE_SPACE = 0.50
+SLOT = 0.60
+TAP_EVERY = 12.0
+
+PORTS = ["vin", "vout", "vdd", "vss", "ibias", "en", "code3", "code2", "code1", "code0", "toff"]
+
+
+class Device:
+    def __init__(self, name, kind, w, l, d="", g="", s="", fingers=1):
+        self.name, self.kind, self.w, self.l, self.fingers = name, kind, w, l, fingers
+        self.d, self.g, self.s = d, g, s
+
+
+def nmos(name, w, l, d, g, s, fingers=1):
+    return Device(name, "nmosHV", w, l, d, g, s, fingers)
+
+
+def pmos(name, w, l, d, g, s, fingers=1):
+    return Device(name, "pmosHV", w, l, d, g, s, fingers)
+
+
+# the path's own gates, as in ip/path.spice
+def inv(name, y, a, wn=0.5, wp=1.0, l=0.45):
+    return [nmos(name + "_n", wn, l, y, a, "vss")], [pmos(name + "_p", wp, max(l, 0.4), y, a, "vdd")]
+
+
+def inv_lim(name, y, a, wp=1.0, lp=0.4, units=1):
+    x = name + "_x"
+    limit_fingers = max(1, units // 8)
+    return ([nmos(name + "_n", 0.5, 0.45, y, a, x), nmos(name + "_l", units * 0.5, 2.0, x, "ibias", "vss", limit_fingers)],
+            [pmos(name + "_p", wp, lp, y, a, "vdd")])
+
+
+def nor2(name, y, a, b, wn=0.5, wp=2.0):
+    x = name + "_x"
+    return ([nmos(name + "_na", wn, 0.45, y, a, "vss"), nmos(name + "_nb", wn, 0.45, y, b, "vss")],
+            [pmos(name + "_pa", wp, 0.4, x, a, "vdd"), pmos(name + "_pb", wp, 0.4, y, b, x)])
+
+
+def nand2(name, y, a, b, wn=1.0, wp=1.0):
+    x = name + "_x"
+    return ([nmos(name + "_na", wn, 0.45, y, a, x), nmos(name + "_nb", wn, 0.45, x, b, "vss")],
+            [pmos(name + "_pa", wp, 0.4, y, a, "vdd"), pmos(name + "_pb", wp, 0.4, y, b, "vdd")])
+
+
+def nand3(name, y, a, b, c, wn=1.0, wp=1.0):
+    x1, x2 = name + "_x1", name + "_x2"
+    return ([nmos(name + "_na", wn, 0.45, y, a, x1), nmos(name + "_nb", wn, 0.45, x1, b, x2),
+             nmos(name + "_nc", wn, 0.45, x2, c, "vss")],
+            [pmos(name + "_pa", wp, 0.4, y, a, "vdd"), pmos(name + "_pb", wp, 0.4, y, b, "vdd"),
+             pmos(name + "_pc", wp, 0.4, y, c, "vdd")])
+
+
+def units(name, count, maker):
+    return [maker(f"{name}_u{index}") for index in range(count)]
+
+
+# sensing pair, its copies and the dac, in one row about one centre
+def sense_row():
+    pair = {
+        "a": lambda n: pmos(n, 2.0, 0.5, "ng", "ng", "s1"),          # m1 half
+        "b": lambda n: pmos(n, 2.0, 0.5, "cmp", "ng", "vin"),        # m2 half
+        "c": lambda n: pmos(n, 1.375, 0.5, "out2", "ng", "s1"),      # mp3 half
+        "d": lambda n: pmos(n, 0.625, 0.5, "np3", "ng", "s1"),       # mp3o half
+        "y": lambda n: pmos(n, 2.0, 0.5, "vdd", "vdd", "vdd"),       # dummy
+        "3": lambda n: pmos(n, 2.0, 1.0, "nu3", "ng", "s1"),         # dac units
+        "2": lambda n: pmos(n, 2.0, 1.0, "nu2", "ng", "s1"),
+        "1": lambda n: pmos(n, 2.0, 1.0, "nu1", "ng", "s1"),
+        "0": lambda n: pmos(n, 1.0, 1.0, "nu0", "ng", "s1"),         # half unit
+        "x": lambda n: pmos(n, 2.0, 1.0, "vdd", "vdd", "vdd"),       # dummy
+    }
+    dac_left = "x3231323" + "0"
+    order = dac_left + "ydcabbacdy" + dac_left[::-1]
+    count = {}
+    row = []
+    for key in order:
+        count[key] = count.get(key, 0) + 1
+        row.append(pair[key](f"sense_{key}{count[key]}"))
+    return row
+
+
+# nmos mirror of m2: diode a (4 units), half-current b (2), switched c (6)
+def mirror_row():
+    make = {
+        "a": lambda n: nmos(n, 0.5, 1.0, "cmp", "cmp", "vss"),
+        "b": lambda n: nmos(n, 0.5, 1.0, "out2", "cmp", "vss"),
+        "c": lambda n: nmos(n, 0.5, 1.0, "out2", "cmp", "n4"),
+        "y": lambda n: nmos(n, 0.5, 1.0, "vss", "vss", "vss"),
+    }
+    count = {}
+    row = []
+    for key in "ycabcaccacbacy":
+        count[key] = count.get(key, 0) + 1
+        row.append(make[key](f"mirror_{key}{count[key]}"))
+    return row
+
+
+def columns():
+    groups = []
+
+    # analog core: bias and mirror under the sense row, dac switches beside it
+    groups.append(([nmos("xmb", 2.0, 2.0, "ibias", "ibias", "vss", 4),
+                    nmos("xmi1", 2.0, 8.0, "ng", "ibias", "vss")]
+                   + mirror_row()
+                   + [nmos("xmn4s", 1.0, 0.45, "n4", "onb", "vss"),
+                      nmos("xms1", 1.0, 0.45, "ng", "win", "nt1"),
+                      nmos("xmt1", 32.0, 2.0, "nt1", "ibias", "vss", 8)],
+                   [pmos("xrss", 2.0, 0.4, "s1", "onb", "vdd")]
+                   + sense_row()
+                   + [pmos("xmp3s", 0.5, 0.4, "out2", "on", "np3"),
+                      pmos("xmv3", 1.0, 0.4, "out2", "onb", "nv3"), pmos("xmd3", 1.0, 0.4, "nv3", "code3", "nu3"),
+                      pmos("xmv2", 0.6, 0.4, "out2", "onb", "nv2"), pmos("xmd2", 0.6, 0.4, "nv2", "code2", "nu2"),
+                      pmos("xmv1", 0.4, 0.4, "out2", "onb", "nv1"), pmos("xmd1", 0.4, 0.4, "nv1", "code1", "nu1"),
+                      pmos("xmv0", 0.3, 0.4, "out2", "onb", "nv0"), pmos("xmd0", 0.3, 0.4, "nv0", "code0", "nu0")]))
+
+    # decision and state next to the core, then blanking, lockout, window and driver
+    groups.append(inv("xia", "c", "out2", 1.0, 0.5))
+    groups.append(inv("xob", "onb", "on", 1.5, 3.0))
+    groups.append(nand3("xy", "on", "x1", "x2", "x3", 1.5, 1.5))
+    groups.append(nand3("xx1", "x1", "c", "setok", "en", 1.2, 0.6))
+    groups.append(nand3("xx3", "x3", "on", "c", "en", 1.0, 0.5))
+    groups.append(nand3("xx2", "x2", "on", "mdb", "en", 0.5, 0.5))
+    groups.append(inv("xso", "setok", "held", 0.3, 0.6))
+    groups.append(nand2("xlv", "held", "lockb", "vhigh", 0.3, 0.3))
+    groups.append(nand2("xan", "aon", "held", "onb", 0.3, 0.3))
+    groups.append(inv_lim("xmk1", "mdx", "on", wp=0.6, units=16))
+    groups.append(inv("xmk2", "md", "mdx", 0.3, 0.3))
+    groups.append(inv("xmk3", "mdb", "md", 0.3, 0.6))
+    groups.append(nor2("xl2", "lockb", "md", "lock", 0.3, 1.2))
+    groups.append(nor2("xl1", "lock", "vlow", "lockb", 0.3, 1.2))
+    groups.append(inv("xwh3", "vlow", "vhigh", 0.3, 0.3))
+    groups.append(nand2("xwn", "winb", "vhigh", "aon", 0.5, 0.5))
+    groups.append(inv("xwi", "win", "winb", 1.0, 1.0))
+    groups.append(inv("xwh2", "vhigh", "vhighb", 0.3, 0.6))
+    groups.append(inv_lim("xwh", "vhighb", "vin", wp=0.3, lp=1.0, units=32))
+    groups.append(inv("xpp", "pg", "onb", 1.0, 3.0))
+    groups.append(inv("xpn", "ngd", "onb", 2.0, 1.0))
+    groups.append(inv("xtf", "toff", "ngd", 0.5, 1.0))
+    groups.append(([nmos("xdn", 3.0, 0.45, "gate", "ngd", "vss")], [pmos("xdp", 6.0, 0.4, "gate", "pg", "vdd", 2)]))
+    return groups
+
+
+SWITCH = pmos("xsw", 55.0, 0.4, "vin", "gate", "vout", 10)
+RESISTOR = ("xrs", "vdd", "s1")
+
+
+WIDE = {"p_sd": {"vin": 1.0, "vout": 1.0, "vdd": 0.6}, "n_sd": {"vss": 0.6}}
+
+
+class Row:
+    def __init__(self, drawing, name):
+        self.drawing = drawing
+        self.cell = drawing.layout.create_cell(name)
+        self.up, self.down = [], []
+        self.height = 0.0
+        self.runs = [[]]
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(self.drawing.index[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+        self.height = max(self.height, y0, y1) if layer.startswith("Metal") else self.height
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def place(self, cell, x, y, rotation=0):
+        trans = pya.DCplxTrans(1.0, rotation, False, 0, 0)
+        box = cell.dbbox().transformed(trans)
+        shift = pya.DCplxTrans(x - box.left, y) * trans
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), shift))
+        return shift
+
+    # one mos from its pcell, with a contacted pad under every gate finger and
+    # one over every source and drain strip
+    def mos(self, device, x, strap=0.0):
+        width = device.w / device.fingers
+        cell = self.drawing.pcell(device.kind, {"w": f"{device.w:g}u", "l": f"{device.l:g}u", "ng": str(device.fingers)})
+        activ = self.drawing.shapes_of(cell, "Activ")
+        trans = self.place(cell, x - (min(box.left for box in activ) - cell.dbbox().left), -min(box.bottom for box in activ))
+        strips = [box.transformed(trans) for box in self.drawing.shapes_of(cell, "Metal1")]
+        gates = [box.transformed(trans) for box in self.drawing.shapes_of(cell, "GatPoly")]
+        pad_y = width + 0.40
+        for number, strip in enumerate(strips):
+            net = device.s if number % 2 == 0 else device.d
+            xc = strip.center().x
+            if strap:
+                # the switch carries 1.5 mA peaks: each strip gets its own
+                # via column and a wide metal2 strap
+                self.box("Metal1", xc - 0.13, strip.bottom, xc + 0.13, pad_y + PAD / 2)
+                y = strip.bottom + 0.25
+                while y < pad_y - 0.45:
+                    self.square("Via1", xc, y, CUT)
+                    y += 0.45
+                self.box("Metal2", xc - strap / 2, strip.bottom, xc + strap / 2, pad_y)
+            else:
+                self.box("Metal1", strip.left, strip.top - 0.01, strip.right, pad_y)
+            self.square("Metal1", xc, pad_y, PAD)
+            self.square("Via1", xc, pad_y, CUT)
+            self.up.append((net, xc, pad_y, strap or WIRE))
+        for gate in gates:
+            xc = gate.center().x
+            self.box("GatPoly", gate.left, -0.72, gate.right, gate.bottom + 0.01)
+            self.square("Cont", xc, -0.50, 0.16)
+            self.square("Metal1", xc, -0.50, PAD)
+            self.square("Via1", xc, -0.50, CUT)
+            self.down.append((device.g, xc, -0.50, WIRE))
+        left = min(box.transformed(trans).left for box in activ)
+        right = max(box.transformed(trans).right for box in activ)
+        self.runs[-1].append((left, right, width))
+        return right
+
+    def tap(self, kind, x, net):
+        params = {"w": "1u", "l": "1u"} if kind == "ntap1" else {}
+        cell = self.drawing.pcell(kind, params)
+        self.runs.append([])
+        activ = self.drawing.shapes_of(cell, "Activ")[0]
+        trans = self.place(cell, x - (activ.left - cell.dbbox().left), -activ.bottom)
+        centre = activ.transformed(trans).center()
+        self.square("Via1", centre.x, centre.y, CUT)
+        self.up.append((net, centre.x, centre.y, WIRE))
+        return activ.transformed(trans).right
+
+    # one implant over each run of pmos between taps, so that devices of
+    # unequal width leave no pSD notch
+    def implant(self):
+        for run in self.runs:
+            if run:
+                top = max(width for _, _, width in run)
+                self.box("pSD", run[0][0] - 0.18, -0.40, run[-1][1] + 0.18, top + 0.40)
+
+    def resistor(self, x):
+        name, first_net, second_net = RESISTOR
+        cell = self.drawing.pcell("rppd", {"w": "0.5u", "l": "29u"})
+        trans = self.place(cell, x, 0.2, rotation=90)
+        pads = sorted((box.transformed(trans) for box in self.drawing.shapes_of(cell, "Metal1")), key=lambda box: box.left)
+        for pad, net in zip(pads, (first_net, second_net)):
+            centre = pad.center()
+            self.square("Via1", centre.x, centre.y, CUT)
+            self.up.append((net, centre.x, centre.y, WIRE))
+        return cell.dbbox().transformed(trans).right
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell("path")
+        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.cells = {}
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.shapes(self.index[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def pcell(self, kind, params):
+        key = (kind, tuple(sorted(params.items())))
+        if key not in self.cells:
+            cell = self.layout.create_cell(kind, "SG13_dev", params)
+            if cell is None:
+                raise SystemExit(f"path layout: the kit's PCell {kind} did not load (KLAYOUT_PATH)")
+            self.cells[key] = cell
+        return self.cells[key]
+
+    def shapes_of(self, cell, layer):
+        return sorted((shape.dbbox() for shape in cell.shapes(self.index[layer]).each()), key=lambda box: box.left)
+
+
+# left-edge packing of a channel's nets onto tracks; power and wide nets first
+def pack(spans, widths):
+    tracks = []
+    for net, (left, right) in sorted(spans.items(), key=lambda item: (-widths.get(item[0], WIRE), item[1][0], item[0])):
+        width = widths.get(net, WIRE)
+        for track in tracks:
+            if track["end"] + WIRE_SPACE + 0.3 < left and abs(track["width"] - width) < 1e-9:
+                track["nets"].append(net)
+                track["end"] = right
+                break
+        else:
+            tracks.append({"nets": [net], "end": right, "width": width})
+    return tracks
+
+
+def place_rows(drawing, groups, slots):
+    n_row, p_row = Row(drawing, "path_nmos"), Row(drawing, "path_pmos")
+    x = n_row.resistor(0.0) + 2.5
+    row_start = x
+    last_n = last_p = -1e9
+    crossing_x, gap_x = {}, []
+    for number, (n_devices, p_devices) in enumerate(groups):
+        xn = xp = x
+        for device in n_devices:
+            if xn - last_n > TAP_EVERY:
+                last_n = xn
+                xn = n_row.tap("ptap1", xn, "vss") + 0.6
+            xn = n_row.mos(device, xn) + 0.5
+        for device in p_devices:
+            if xp - last_p > TAP_EVERY:
+                last_p = xp
+                xp = p_row.tap("ntap1", xp, "vdd") + 0.6
+            xp = p_row.mos(device, xp) + 0.5
+        x = max(xn, xp) + 0.3
+        gap_x.append(x)
+        for net in slots.get(number, []):
+            crossing_x[net] = x
+            x += SLOT
+        x += 0.3
+    n_row.tap("ptap1", x, "vss")
+    vdd_well_end = p_row.tap("ntap1", x, "vdd") + 0.9
+    x = vdd_well_end + 2.5
+    switch_start = x
+    x = p_row.tap("ntap1", x, "vout") + 0.6
+    x = p_row.mos(SWITCH, x, strap=0.5) + 0.6
+    switch_end = p_row.tap("ntap1", x, "vout")
+    return n_row, p_row, (row_start, vdd_well_end, switch_start, switch_end), crossing_x, gap_x
+
+
+def channels_of(n_row, p_row):
+    return {"n_gate": n_row.down, "n_sd": n_row.up, "p_gate": p_row.down, "p_sd": p_row.up}
+
+
+def build():
+    drawing = Drawing()
+    groups = columns()
+
+    # a first placement finds the nets that cross between channels; each gets
+    # a slot in the gap nearest the median of its terminals
+    n_row, p_row, _, _, gap_x = place_rows(drawing, groups, {})
+    where = {}
+    for channel, terminals in channels_of(n_row, p_row).items():
+        for net, xc, _, _ in terminals:
+            where.setdefault(net, (set(), []))
+            where[net][0].add(channel)
+            where[net][1].append(xc)
+    slots = {}
+    for net in sorted(where):
+        names, xs = where[net]
+        if len(names) > 1:
+            middle = sorted(xs)[len(xs) // 2]
+            nearest = min(range(len(gap_x)), key=lambda number: abs(gap_x[number] - middle))
+            slots.setdefault(nearest, []).append(net)
+    drawing.layout.delete_cell(n_row.cell.cell_index())
+    drawing.layout.delete_cell(p_row.cell.cell_index())
+    n_row, p_row, edges, crossing_x, _ = place_rows(drawing, groups, slots)
+    row_start, vdd_well_end, switch_start, switch_end = edges
+    p_row.implant()
+
+    # wells and thick oxide
+    n_top = max(1.0, max(y for _, _, y, _ in n_row.up) + 0.15)
+    p_top = max(y for _, _, y, _ in p_row.up) + 0.15
+    n_row.cell.shapes(drawing.index["ThickGateOx"]).insert(pya.DBox(row_start - 0.6, -1.0, vdd_well_end, n_top + 0.4))
+    p_row.cell.shapes(drawing.index["NWell"]).insert(pya.DBox(row_start - 1.0, -1.0, vdd_well_end, p_top + 0.4))
+    p_row.cell.shapes(drawing.index["NWell"]).insert(pya.DBox(switch_start - 1.0, -1.0, switch_end + 1.0, p_top + 0.4))
+    p_row.cell.shapes(drawing.index["ThickGateOx"]).insert(pya.DBox(row_start - 1.0, -1.0, switch_end + 1.0, p_top + 0.4))
+
+    # channels, bottom to top: nmos gates, nmos row, nmos drains, pmos gates, pmos row, pmos drains
+    def spans(terminals, channel):
+        result = {}
+        for net, xc, _, _ in terminals:
+            left, right = result.get(net, (xc, xc))
+            result[net] = (min(left, xc), max(right, xc))
+        for net in list(result):
+            if net in crossing_x:
+                left, right = result[net]
+                result[net] = (min(left, crossing_x[net]), max(right, crossing_x[net]))
+        for net, (left, right) in result.items():
+            if right - left < 0.6:
+                result[net] = (left - 0.3, right + 0.3)
+        return result
+
+    def lay_channel(terminals, channel, base):
+        tracks = pack(spans(terminals, channel), WIDE.get(channel, {}))
+        y = base
+        placed = {}
+        for track in tracks:
+            y += track["width"] / 2
+            for net in track["nets"]:
+                placed[net] = (y, track["width"])
+            y += track["width"] / 2 + WIRE_SPACE
+        return placed, y
+
+    track_y = {}
+    n_gate, y = lay_channel(n_row.down, "n_gate", 0.0)
+    n_base = y + 0.6
+    n_sd, y = lay_channel(n_row.up, "n_sd", n_base + n_top + 0.5)
+    p_gate, y = lay_channel(p_row.down, "p_gate", y + 0.6)
+    p_base = y + 1.4
+    p_sd, y = lay_channel(p_row.up, "p_sd", p_base + p_top + 0.6)
+    drawing.top.insert(pya.DCellInstArray(n_row.cell.cell_index(), pya.DCplxTrans(0, n_base)))
+    drawing.top.insert(pya.DCellInstArray(p_row.cell.cell_index(), pya.DCplxTrans(0, p_base)))
+
+    # tracks on metal3, risers on metal2
+    channel_spans = {}
+    for terminals, placed, base, channel in ((n_row.down, n_gate, n_base, "n_gate"), (n_row.up, n_sd, n_base, "n_sd"),
+                                             (p_row.down, p_gate, p_base, "p_gate"), (p_row.up, p_sd, p_base, "p_sd")):
+        for net, (left, right) in spans(terminals, channel).items():
+            y, width = placed[net]
+            drawing.box("Metal3", left - 0.15, y - width / 2, right + 0.15, y + width / 2)
+            track_y.setdefault(net, []).append(y)
+            channel_spans.setdefault(net, []).append((left, right, y))
+        for net, xc, pad_y, width in terminals:
+            y = placed[net][0]
+            drawing.box("Metal2", xc - width / 2, min(base + pad_y, y) - 0.15, xc + width / 2, max(base + pad_y, y) + 0.15)
+            drawing.square("Via2", xc, y, CUT)
+    for net, xc in crossing_x.items():
+        ys = track_y[net]
+        drawing.box("Metal2", xc - WIRE / 2, min(ys) - 0.15, xc + WIRE / 2, max(ys) + 0.15)
+        for y in ys:
+            drawing.square("Via2", xc, y, CUT)
+
+    # port labels on their tracks
+    for net in PORTS:
+        left, right, y = channel_spans[net][0]
+        drawing.top.shapes(drawing.index["Metal3.text"]).insert(pya.DText(net, pya.DTrans(pya.DVector(left, y))))
+    return drawing
+
+
+def picture(path, png):
+    view = pya.LayoutView()
+    view.load_layout(path, True)
+    lyp = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    if os.path.exists(lyp):
+        view.load_layer_props(lyp)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 1200, 700)
+
+
+if __name__ == "__main__":
+    os.makedirs(os.path.dirname(OUT_GDS), exist_ok=True)
+    drawing = build()
+    drawing.layout.write(OUT_GDS)
+    picture(OUT_GDS, OUT_PNG)
+    print(f"path layout: {OUT_GDS}, {OUT_PNG}")
