@@ -5,7 +5,7 @@ COSIM_LIB := build/kaolect_cal_cosim.so
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: cosim lint test signoff check rect crossings mismatch pathbench nanprobe clean
+.PHONY: cosim layout lint test signoff check rect crossings mismatch pathbench nanprobe clean
 
 cosim: $(COSIM_LIB)
 
@@ -20,18 +20,26 @@ $(COSIM_LIB): $(RTL)
 	@test -s $(COSIM_DIR)/.so || { tail -n 40 $(COSIM_DIR)/vlnggen.log; echo "vlnggen made no library, see $(COSIM_DIR)/vlnggen.log"; exit 1; }
 	mv $(COSIM_DIR)/.so $@
 
+# the drawn path, from the kit's PCells in KLayout's batch mode, and the
+# project's own measurement of LU.b and the wide-metal spaces on it
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/path.py
+	python3 layout/rules.py build/gds/path.gds --metals Metal1,Metal2,Metal3
+
 test:
 	python3 -m pytest -q tests
 
 # every configuration, whole; only SIGNOFF PASS is signed off, and an open
 # row must stand in signoff/pending
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-check: cosim test signoff
+check: cosim layout test signoff
 
 # the main job: the whole circuit at typical
-rect: cosim
+rect: cosim layout
 	signoff sim signoff/kaolect.toml rect --corner tt
 
 # outside CI: each block's shortest testbench at the crossings that the locked
@@ -47,7 +55,7 @@ crossings:
 
 # outside CI: the whole circuit with four fixed-seed mismatch draws at tt and
 # ss_hot
-mismatch: cosim
+mismatch: cosim layout
 	signoff sim signoff/mismatch/kaolect_mismatch.toml rect --corner tt,ss_hot --out build/mismatch
 
 # outside CI: both paths at fixed codes on the steady field, 18 and 180 kOhm

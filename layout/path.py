@@ -86,14 +86,13 @@ def sense_row():
         "0": lambda n: pmos(n, 1.0, 1.0, "nu0", "ng", "s1"),         # half unit
         "x": lambda n: pmos(n, 2.0, 1.0, "vdd", "vdd", "vdd"),       # dummy
     }
-    dac_left = "x3231323" + "0"
-    order = dac_left + "ydcabbacdy" + dac_left[::-1]
+    half = "x3231323" + "0" + "ydcab"
     count = {}
     row = []
-    for key in order:
+    for key in half + half[::-1]:
         count[key] = count.get(key, 0) + 1
         row.append(pair[key](f"sense_{key}{count[key]}"))
-    return row
+    return row[:len(half)], row[len(half):]
 
 
 # nmos mirror of m2: diode a (4 units), half-current b (2), switched c (6)
@@ -109,29 +108,35 @@ def mirror_row():
     for key in "ycabcaccacbacy":
         count[key] = count.get(key, 0) + 1
         row.append(make[key](f"mirror_{key}{count[key]}"))
-    return row
+    return row[:7], row[7:]
+
+
+class Group:
+    def __init__(self, n_devices, p_devices, centred=False):
+        self.n, self.p, self.centred = n_devices, p_devices, centred
 
 
 def columns():
-    groups = []
+    sense_left, sense_right = sense_row()
+    mirror_left, mirror_right = mirror_row()
+    groups = [Group([nmos("xmb", 2.0, 2.0, "ibias", "ibias", "vss", 4)], [])]
 
-    # analog core: bias and mirror under the sense row, dac switches beside it
-    groups.append(([nmos("xmb", 2.0, 2.0, "ibias", "ibias", "vss", 4),
-                    nmos("xmi1", 2.0, 8.0, "ng", "ibias", "vss")]
-                   + mirror_row()
-                   + [nmos("xmn4s", 1.0, 0.45, "n4", "onb", "vss"),
-                      nmos("xms1", 1.0, 0.45, "ng", "win", "nt1"),
-                      nmos("xmt1", 32.0, 2.0, "nt1", "ibias", "vss", 8)],
-                   [pmos("xrss", 2.0, 0.4, "s1", "onb", "vdd")]
-                   + sense_row()
-                   + [pmos("xmp3s", 0.5, 0.4, "out2", "on", "np3"),
-                      pmos("xmv3", 1.0, 0.4, "out2", "onb", "nv3"), pmos("xmd3", 1.0, 0.4, "nv3", "code3", "nu3"),
-                      pmos("xmv2", 0.6, 0.4, "out2", "onb", "nv2"), pmos("xmd2", 0.6, 0.4, "nv2", "code2", "nu2"),
-                      pmos("xmv1", 0.4, 0.4, "out2", "onb", "nv1"), pmos("xmd1", 0.4, 0.4, "nv1", "code1", "nu1"),
-                      pmos("xmv0", 0.3, 0.4, "out2", "onb", "nv0"), pmos("xmd0", 0.3, 0.4, "nv0", "code0", "nu0")]))
+    # analog core: each matched row in two halves about one centre, with the
+    # devices on out2, cmp and ng between them
+    groups.append(Group(mirror_left, sense_left, centred="left"))
+    groups.append(Group([nmos("xmi1", 2.0, 8.0, "ng", "ibias", "vss"), nmos("xms1", 1.0, 0.45, "ng", "win", "nt1"),
+                         nmos("xmn4s", 1.0, 0.45, "n4", "onb", "vss"), nmos("xia_n", 1.0, 0.45, "c", "out2", "vss")],
+                        [pmos("xrss", 2.0, 0.4, "s1", "onb", "vdd"),
+                         pmos("xia_p", 0.5, 0.45, "c", "out2", "vdd"), pmos("xmp3s", 0.5, 0.4, "out2", "on", "np3"),
+                         pmos("xmv3", 1.0, 0.4, "out2", "onb", "nv3"), pmos("xmd3", 1.0, 0.4, "nv3", "code3", "nu3"),
+                         pmos("xmv2", 0.6, 0.4, "out2", "onb", "nv2"), pmos("xmd2", 0.6, 0.4, "nv2", "code2", "nu2"),
+                         pmos("xmv1", 0.4, 0.4, "out2", "onb", "nv1"), pmos("xmd1", 0.4, 0.4, "nv1", "code1", "nu1"),
+                         pmos("xmv0", 0.3, 0.4, "out2", "onb", "nv0"), pmos("xmd0", 0.3, 0.4, "nv0", "code0", "nu0")],
+                        centred="middle"))
+    groups.append(Group(mirror_right, sense_right, centred="right"))
+    groups.append(Group([nmos("xmt1", 32.0, 2.0, "nt1", "ibias", "vss", 8)], []))
 
     # decision and state next to the core, then blanking, lockout, window and driver
-    groups.append(inv("xia", "c", "out2", 1.0, 0.5))
     groups.append(inv("xob", "onb", "on", 1.5, 3.0))
     groups.append(nand3("xy", "on", "x1", "x2", "x3", 1.5, 1.5))
     groups.append(nand3("xx1", "x1", "c", "setok", "en", 1.2, 0.6))
@@ -154,7 +159,7 @@ def columns():
     groups.append(inv("xpn", "ngd", "onb", 2.0, 1.0))
     groups.append(inv("xtf", "toff", "ngd", 0.5, 1.0))
     groups.append(([nmos("xdn", 3.0, 0.45, "gate", "ngd", "vss")], [pmos("xdp", 6.0, 0.4, "gate", "pg", "vdd", 2)]))
-    return groups
+    return [group if isinstance(group, Group) else Group(*group) for group in groups]
 
 
 SWITCH = pmos("xsw", 55.0, 0.4, "vin", "gate", "vout", 10)
@@ -280,22 +285,40 @@ class Drawing:
             self.cells[key] = cell
         return self.cells[key]
 
+    def activ_width(self, device):
+        cell = self.pcell(device.kind, {"w": f"{device.w:g}u", "l": f"{device.l:g}u", "ng": str(device.fingers)})
+        activ = self.shapes_of(cell, "Activ")
+        return max(box.right for box in activ) - min(box.left for box in activ)
+
     def shapes_of(self, cell, layer):
         return sorted((shape.dbbox() for shape in cell.shapes(self.index[layer]).each()), key=lambda box: box.left)
 
 
-# left-edge packing of a channel's nets onto tracks; power and wide nets first
+# left-edge packing of a channel's nets onto tracks: the nets that switch the
+# comparator and the switch are packed first, nearest their row, so that
+# their risers stay short; power and wide nets go farthest out
+CRITICAL = ["out2", "cmp", "ng", "c", "on", "onb", "gate", "s1", "np3", "n4", "pg", "ngd", "md", "mdx", "mdb",
+            "x1", "x2", "x3", "win", "winb", "vhigh", "vhighb", "held", "setok", "aon", "lock", "lockb", "vlow",
+            "toff", "nt1", "nu3", "nu2", "nu1", "nu0", "nv3", "nv2", "nv1", "nv0"]
+
+
 def pack(spans, widths):
+    def order(item):
+        net, (left, _) = item
+        rank = CRITICAL.index(net) if net in CRITICAL else len(CRITICAL) + (net in widths)
+        return rank, left, net
+
     tracks = []
-    for net, (left, right) in sorted(spans.items(), key=lambda item: (-widths.get(item[0], WIRE), item[1][0], item[0])):
+    for net, (left, right) in sorted(spans.items(), key=order):
         width = widths.get(net, WIRE)
         for track in tracks:
-            if track["end"] + WIRE_SPACE + 0.3 < left and abs(track["width"] - width) < 1e-9:
+            if all(left > end + WIRE_SPACE + 0.3 or right < start - WIRE_SPACE - 0.3 for start, end in track["spans"]) \
+                    and abs(track["width"] - width) < 1e-9:
                 track["nets"].append(net)
-                track["end"] = right
+                track["spans"].append((left, right))
                 break
         else:
-            tracks.append({"nets": [net], "end": right, "width": width})
+            tracks.append({"nets": [net], "spans": [(left, right)], "width": width})
     return tracks
 
 
@@ -305,18 +328,39 @@ def place_rows(drawing, groups, slots):
     row_start = x
     last_n = last_p = -1e9
     crossing_x, gap_x = {}, []
-    for number, (n_devices, p_devices) in enumerate(groups):
+    for number, group in enumerate(groups):
         xn = xp = x
-        for device in n_devices:
-            if xn - last_n > TAP_EVERY:
-                last_n = xn
-                xn = n_row.tap("ptap1", xn, "vss") + 0.6
-            xn = n_row.mos(device, xn) + 0.5
-        for device in p_devices:
-            if xp - last_p > TAP_EVERY:
-                last_p = xp
-                xp = p_row.tap("ntap1", xp, "vdd") + 0.6
-            xp = p_row.mos(device, xp) + 0.5
+        if group.centred:
+            # a matched half: its tap at the outer end, each row centred in the
+            # group, so that the two halves mirror each other about the middle
+            taps = {"left": "first", "right": "last"}.get(group.centred, "both")
+            widths = [sum(drawing.activ_width(device) + 0.5 for device in devices) + 1.6 * (1 + (taps == "both"))
+                      for devices in (group.n, group.p)]
+            xn += (max(widths) - widths[0]) / 2
+            xp += (max(widths) - widths[1]) / 2
+            for row, devices, kind, net in ((n_row, group.n, "ptap1", "vss"), (p_row, group.p, "ntap1", "vdd")):
+                at = xn if row is n_row else xp
+                if taps in ("first", "both"):
+                    at = row.tap(kind, at, net) + 0.6
+                for device in devices:
+                    at = row.mos(device, at) + 0.5
+                if taps in ("last", "both"):
+                    at = row.tap(kind, at + 0.1, net) + 0.6
+                if row is n_row:
+                    xn, last_n = at, at
+                else:
+                    xp, last_p = at, at
+        else:
+            for device in group.n:
+                if xn - last_n > TAP_EVERY:
+                    last_n = xn
+                    xn = n_row.tap("ptap1", xn, "vss") + 0.6
+                xn = n_row.mos(device, xn) + 0.5
+            for device in group.p:
+                if xp - last_p > TAP_EVERY:
+                    last_p = xp
+                    xp = p_row.tap("ntap1", xp, "vdd") + 0.6
+                xp = p_row.mos(device, xp) + 0.5
         x = max(xn, xp) + 0.3
         gap_x.append(x)
         for net in slots.get(number, []):
@@ -386,24 +430,31 @@ def build():
                 result[net] = (left - 0.3, right + 0.3)
         return result
 
-    def lay_channel(terminals, channel, base):
-        tracks = pack(spans(terminals, channel), WIDE.get(channel, {}))
-        y = base
-        placed = {}
-        for track in tracks:
-            y += track["width"] / 2
+    # track centres from the channel's edge nearest its row
+    def lay_channel(terminals, channel):
+        offsets, depth = {}, 0.0
+        for track in pack(spans(terminals, channel), WIDE.get(channel, {})):
+            depth += track["width"] / 2
             for net in track["nets"]:
-                placed[net] = (y, track["width"])
-            y += track["width"] / 2 + WIRE_SPACE
-        return placed, y
+                offsets[net] = (depth, track["width"])
+            depth += track["width"] / 2 + WIRE_SPACE
+        return offsets, depth
+
+    def toward(offsets, edge, sign):
+        return {net: (edge + sign * depth, width) for net, (depth, width) in offsets.items()}
 
     track_y = {}
-    n_gate, y = lay_channel(n_row.down, "n_gate", 0.0)
-    n_base = y + 0.6
-    n_sd, y = lay_channel(n_row.up, "n_sd", n_base + n_top + 0.5)
-    p_gate, y = lay_channel(p_row.down, "p_gate", y + 0.6)
-    p_base = y + 1.4
-    p_sd, y = lay_channel(p_row.up, "p_sd", p_base + p_top + 0.6)
+    offsets, depth = lay_channel(n_row.down, "n_gate")
+    n_gate = toward(offsets, depth, -1)
+    n_base = depth + 0.6
+    offsets, depth = lay_channel(n_row.up, "n_sd")
+    n_sd = toward(offsets, n_base + n_top + 0.5, 1)
+    y = n_base + n_top + 0.5 + depth + 0.6
+    offsets, depth = lay_channel(p_row.down, "p_gate")
+    p_gate = toward(offsets, y + depth, -1)
+    p_base = y + depth + 1.4
+    offsets, depth = lay_channel(p_row.up, "p_sd")
+    p_sd = toward(offsets, p_base + p_top + 0.6, 1)
     drawing.top.insert(pya.DCellInstArray(n_row.cell.cell_index(), pya.DCplxTrans(0, n_base)))
     drawing.top.insert(pya.DCellInstArray(p_row.cell.cell_index(), pya.DCplxTrans(0, p_base)))
 
