@@ -15,7 +15,7 @@ LAYERS = {
 CUT = 0.19
 PAD = 0.30
 WIRE = 0.30
-WIRE_SPACE = 0.50
+WIRE_SPACE = 1.00
 SLOT = 0.60
 TAP_EVERY = 12.0
 
@@ -23,17 +23,20 @@ PORTS = ["vin", "vout", "vdd", "vss", "ibias", "en", "code3", "code2", "code1", 
 
 
 class Device:
-    def __init__(self, name, kind, w, l, d="", g="", s="", fingers=1):
+    def __init__(self, name, kind, w, l, d="", g="", s="", fingers=1, strips=None):
         self.name, self.kind, self.w, self.l, self.fingers = name, kind, w, l, fingers
         self.d, self.g, self.s = d, g, s
+        # nets of the source and drain strips left to right, where the
+        # fingers of one pcell belong to several devices
+        self.strips = strips or [s if number % 2 == 0 else d for number in range(fingers + 1)]
 
 
-def nmos(name, w, l, d, g, s, fingers=1):
-    return Device(name, "nmosHV", w, l, d, g, s, fingers)
+def nmos(name, w, l, d, g, s, fingers=1, strips=None):
+    return Device(name, "nmosHV", w, l, d, g, s, fingers, strips)
 
 
-def pmos(name, w, l, d, g, s, fingers=1):
-    return Device(name, "pmosHV", w, l, d, g, s, fingers)
+def pmos(name, w, l, d, g, s, fingers=1, strips=None):
+    return Device(name, "pmosHV", w, l, d, g, s, fingers, strips)
 
 
 # the path's own gates, as in ip/path.spice
@@ -72,43 +75,34 @@ def units(name, count, maker):
     return [maker(f"{name}_u{index}") for index in range(count)]
 
 
-# sensing pair, its copies and the dac, in one row about one centre
+# sensing pair and its copies (abba, halves) about the dac's lone unit, the
+# other dac units in two pcells of seven fingers mirrored about it
 def sense_row():
-    pair = {
+    half = {
         "a": lambda n: pmos(n, 2.0, 0.5, "ng", "ng", "s1"),          # m1 half
         "b": lambda n: pmos(n, 2.0, 0.5, "cmp", "ng", "vin"),        # m2 half
         "c": lambda n: pmos(n, 1.375, 0.5, "out2", "ng", "s1"),      # mp3 half
         "d": lambda n: pmos(n, 0.625, 0.5, "np3", "ng", "s1"),       # mp3o half
         "y": lambda n: pmos(n, 2.0, 0.5, "vdd", "vdd", "vdd"),       # dummy
-        "3": lambda n: pmos(n, 2.0, 1.0, "nu3", "ng", "s1"),         # dac units
-        "2": lambda n: pmos(n, 2.0, 1.0, "nu2", "ng", "s1"),
-        "1": lambda n: pmos(n, 2.0, 1.0, "nu1", "ng", "s1"),
-        "0": lambda n: pmos(n, 1.0, 1.0, "nu0", "ng", "s1"),         # half unit
-        "x": lambda n: pmos(n, 2.0, 1.0, "vdd", "vdd", "vdd"),       # dummy
     }
-    half = "x3231323" + "0" + "ydcab"
-    count = {}
-    row = []
-    for key in half + half[::-1]:
-        count[key] = count.get(key, 0) + 1
-        row.append(pair[key](f"sense_{key}{count[key]}"))
-    return row[:len(half)], row[len(half):]
+    left = ["s1", "nu3", "s1", "nu2", "s1", "nu3", "s1", "nu1"]
+    row = [pmos("sense_x1", 2.0, 1.0, "vdd", "vdd", "vdd"), pmos("dac_left", 14.0, 1.0, "", "ng", "", 7, left)]
+    row += [Device("sense_tap1", "ntap1", 1.0, 1.0, s="vdd")]
+    row += [half[key](f"sense_{key}1") for key in "ydcab"]
+    row += [pmos("dac_unit0", 2.0, 1.0, "nu0", "ng", "s1")]
+    row += [half[key](f"sense_{key}2") for key in "bacdy"]
+    row += [Device("sense_tap2", "ntap1", 1.0, 1.0, s="vdd")]
+    row += [pmos("dac_right", 14.0, 1.0, "", "ng", "", 7, left[::-1]), pmos("sense_x2", 2.0, 1.0, "vdd", "vdd", "vdd")]
+    return row
 
 
-# nmos mirror of m2: diode a (4 units), half-current b (2), switched c (6)
+# nmos mirror of m2 in one pcell of twelve fingers: diode a (4), half-current
+# b (2) and switched c (6), each drain strip shared by two fingers
 def mirror_row():
-    make = {
-        "a": lambda n: nmos(n, 0.5, 1.0, "cmp", "cmp", "vss"),
-        "b": lambda n: nmos(n, 0.5, 1.0, "out2", "cmp", "vss"),
-        "c": lambda n: nmos(n, 0.5, 1.0, "out2", "cmp", "n4"),
-        "y": lambda n: nmos(n, 0.5, 1.0, "vss", "vss", "vss"),
-    }
-    count = {}
-    row = []
-    for key in "ycabcaccacbacy":
-        count[key] = count.get(key, 0) + 1
-        row.append(make[key](f"mirror_{key}{count[key]}"))
-    return row[:7], row[7:]
+    strips = ["vss", "cmp", "vss", "out2", "n4", "out2", "n4", "out2", "n4", "out2", "vss", "cmp", "vss"]
+    return [nmos("mirror_y1", 0.5, 1.0, "vss", "vss", "vss"),
+            nmos("mirror", 6.0, 1.0, "", "cmp", "", 12, strips),
+            nmos("mirror_y2", 0.5, 1.0, "vss", "vss", "vss")]
 
 
 class Group:
@@ -117,24 +111,20 @@ class Group:
 
 
 def columns():
-    sense_left, sense_right = sense_row()
-    mirror_left, mirror_right = mirror_row()
-    groups = [Group([nmos("xmb", 2.0, 2.0, "ibias", "ibias", "vss", 4)], [])]
+    groups = [Group([nmos("xmb", 2.0, 2.0, "ibias", "ibias", "vss", 4), nmos("xmt1", 32.0, 2.0, "nt1", "ibias", "vss", 8)], [])]
 
-    # analog core: each matched row in two halves about one centre, with the
-    # devices on out2, cmp and ng between them
-    groups.append(Group(mirror_left, sense_left, centred="left"))
+    # analog core: the mirror centred under the sense row, the devices on
+    # out2, cmp and ng beside it
+    groups.append(Group(mirror_row(), sense_row(), centred="both"))
     groups.append(Group([nmos("xmi1", 2.0, 8.0, "ng", "ibias", "vss"), nmos("xms1", 1.0, 0.45, "ng", "win", "nt1"),
                          nmos("xmn4s", 1.0, 0.45, "n4", "onb", "vss"), nmos("xia_n", 1.0, 0.45, "c", "out2", "vss")],
-                        [pmos("xrss", 2.0, 0.4, "s1", "onb", "vdd"),
-                         pmos("xia_p", 0.5, 0.45, "c", "out2", "vdd"), pmos("xmp3s", 0.5, 0.4, "out2", "on", "np3"),
-                         pmos("xmv3", 1.0, 0.4, "out2", "onb", "nv3"), pmos("xmd3", 1.0, 0.4, "nv3", "code3", "nu3"),
-                         pmos("xmv2", 0.6, 0.4, "out2", "onb", "nv2"), pmos("xmd2", 0.6, 0.4, "nv2", "code2", "nu2"),
-                         pmos("xmv1", 0.4, 0.4, "out2", "onb", "nv1"), pmos("xmd1", 0.4, 0.4, "nv1", "code1", "nu1"),
-                         pmos("xmv0", 0.3, 0.4, "out2", "onb", "nv0"), pmos("xmd0", 0.3, 0.4, "nv0", "code0", "nu0")],
-                        centred="middle"))
-    groups.append(Group(mirror_right, sense_right, centred="right"))
-    groups.append(Group([nmos("xmt1", 32.0, 2.0, "nt1", "ibias", "vss", 8)], []))
+                        [pmos("xmv3", 1.0, 0.4, "out2", "onb", "nv3"), pmos("xmp3s", 0.5, 0.4, "out2", "on", "np3"),
+                         pmos("xia_p", 0.5, 0.45, "c", "out2", "vdd"),
+                         pmos("xmv2", 0.6, 0.4, "out2", "onb", "nv2"), pmos("xmv1", 0.4, 0.4, "out2", "onb", "nv1"),
+                         pmos("xmv0", 0.3, 0.4, "out2", "onb", "nv0"),
+                         pmos("xmd3", 1.0, 0.4, "nv3", "code3", "nu3"), pmos("xmd2", 0.6, 0.4, "nv2", "code2", "nu2"),
+                         pmos("xmd1", 0.4, 0.4, "nv1", "code1", "nu1"), pmos("xmd0", 0.3, 0.4, "nv0", "code0", "nu0"),
+                         pmos("xrss", 2.0, 0.4, "s1", "onb", "vdd")]))
 
     # decision and state next to the core, then blanking, lockout, window and driver
     groups.append(inv("xob", "onb", "on", 1.5, 3.0))
@@ -201,8 +191,7 @@ class Row:
         strips = [box.transformed(trans) for box in self.drawing.shapes_of(cell, "Metal1")]
         gates = [box.transformed(trans) for box in self.drawing.shapes_of(cell, "GatPoly")]
         pad_y = width + 0.40
-        for number, strip in enumerate(strips):
-            net = device.s if number % 2 == 0 else device.d
+        for net, strip in zip(device.strips, strips):
             xc = strip.center().x
             if strap:
                 # the switch carries 1.5 mA peaks: each strip gets its own
@@ -218,13 +207,15 @@ class Row:
             self.square("Metal1", xc, pad_y, PAD)
             self.square("Via1", xc, pad_y, CUT)
             self.up.append((net, xc, pad_y, strap or WIRE))
+        # every finger's gate contacted, joined on metal1, one riser
         for gate in gates:
-            xc = gate.center().x
             self.box("GatPoly", gate.left, -0.72, gate.right, gate.bottom + 0.01)
-            self.square("Cont", xc, -0.50, 0.16)
-            self.square("Metal1", xc, -0.50, PAD)
-            self.square("Via1", xc, -0.50, CUT)
-            self.down.append((device.g, xc, -0.50, WIRE))
+            self.square("Cont", gate.center().x, -0.50, 0.16)
+            self.square("Metal1", gate.center().x, -0.50, PAD)
+        self.box("Metal1", gates[0].center().x, -0.65, gates[-1].center().x, -0.35)
+        xc = gates[len(gates) // 2].center().x
+        self.square("Via1", xc, -0.50, CUT)
+        self.down.append((device.g, xc, -0.50, WIRE))
         left = min(box.transformed(trans).left for box in activ)
         right = max(box.transformed(trans).right for box in activ)
         self.runs[-1].append((left, right, width))
@@ -286,6 +277,8 @@ class Drawing:
         return self.cells[key]
 
     def activ_width(self, device):
+        if device.kind.endswith("tap1"):
+            return 1.1
         cell = self.pcell(device.kind, {"w": f"{device.w:g}u", "l": f"{device.l:g}u", "ng": str(device.fingers)})
         activ = self.shapes_of(cell, "Activ")
         return max(box.right for box in activ) - min(box.left for box in activ)
@@ -343,7 +336,7 @@ def place_rows(drawing, groups, slots):
                 if taps in ("first", "both"):
                     at = row.tap(kind, at, net) + 0.6
                 for device in devices:
-                    at = row.mos(device, at) + 0.5
+                    at = (row.tap(device.kind, at, device.s) + 0.1 if device.kind.endswith("tap1") else row.mos(device, at)) + 0.5
                 if taps in ("last", "both"):
                     at = row.tap(kind, at + 0.1, net) + 0.6
                 if row is n_row:
@@ -352,12 +345,12 @@ def place_rows(drawing, groups, slots):
                     xp, last_p = at, at
         else:
             for device in group.n:
-                if xn - last_n > TAP_EVERY:
+                if xn + drawing.activ_width(device) - last_n > TAP_EVERY:
                     last_n = xn
                     xn = n_row.tap("ptap1", xn, "vss") + 0.6
                 xn = n_row.mos(device, xn) + 0.5
             for device in group.p:
-                if xp - last_p > TAP_EVERY:
+                if xp + drawing.activ_width(device) - last_p > TAP_EVERY:
                     last_p = xp
                     xp = p_row.tap("ntap1", xp, "vdd") + 0.6
                 xp = p_row.mos(device, xp) + 0.5
