@@ -3,7 +3,7 @@
 .subckt path vin vout vdd vss ibias en code3 code2 code1 code0 toff
 
 * bias input, 250 nA from the reference
-xmb ibias ibias vss vss sg13_hv_nmos w=2u l=2u ng=4 as=0.43p ad=0.34p ps=4.3u pd=3.4u ; four units of 0.5u/2u, 62.5 nA each; one unit set the tail's mismatch
+xmb ibias ibias vss vss sg13_hv_nmos w=1u l=2u ng=2 as=0.26p ad=0.17p ps=2.6u pd=1.68u ; two units of 0.5u/2u, 125 nA each: the tail, window, blanking and idle currents are twice those of a four-unit diode, against the drawn wiring
 
 * window: vhigh rises once vin is within about 0.6 V of the rail. vin
 * crosses the trip slowly, so the detector's pull-down is current-limited.

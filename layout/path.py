@@ -15,15 +15,20 @@ LAYERS = {
 CUT = 0.19
 PAD = 0.30
 WIRE = 0.30
-WIRE_SPACE = 1.00
+WIRE_SPACE = 0.50
 SLOT = 0.60
 TAP_EVERY = 12.0
+FINGER_MAX = 2.2
 
 PORTS = ["vin", "vout", "vdd", "vss", "ibias", "en", "code3", "code2", "code1", "code0", "toff"]
 
 
 class Device:
     def __init__(self, name, kind, w, l, d="", g="", s="", fingers=1, strips=None):
+        # fingers of at most FINGER_MAX on the 10 nm grid keep the rows low
+        if strips is None and kind.endswith("mosHV") and w / fingers > FINGER_MAX:
+            fingers = next(count for count in range(fingers, 100)
+                           if w / count <= FINGER_MAX + 1e-9 and abs(round(w / count, 2) - w / count) < 1e-9)
         self.name, self.kind, self.w, self.l, self.fingers = name, kind, w, l, fingers
         self.d, self.g, self.s = d, g, s
         # nets of the source and drain strips left to right, where the
@@ -111,7 +116,8 @@ class Group:
 
 
 def columns():
-    groups = [Group([nmos("xmb", 2.0, 2.0, "ibias", "ibias", "vss", 4), nmos("xmt1", 32.0, 2.0, "nt1", "ibias", "vss", 8)], [])]
+    groups = [Group([nmos("xmb", 1.0, 2.0, "ibias", "ibias", "vss", 2), nmos("xmt1", 16.0, 2.0, "nt1", "ibias", "vss"),
+                    nmos("xmt1_2", 16.0, 2.0, "nt1", "ibias", "vss")], [])]
 
     # analog core: the mirror centred under the sense row, the devices on
     # out2, cmp and ng beside it
