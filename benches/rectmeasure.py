@@ -2,11 +2,11 @@ import os
 
 import numpy as np
 
-COLUMNS = ("time", "vinp", "vinn", "vrail", "iinp", "iinn", "iout", "ivdd", "gate_a", "gate_b", "icoil")
+COLUMNS = ("time", "vinp", "vinn", "vrail", "iinp", "iinn", "iout", "ivdd", "gate_a", "gate_b")
 SIDES = ("a", "b")
 INPUTS = {"a": "vinp", "b": "vinn"}
-COIL_SIGN = {"a": 1, "b": -1}
 SLEW_SPAN = (1.2e-9, 0.2e-9)
+SLOPE_SPAN = 1e-9
 COVER = 1e-9
 
 
@@ -141,7 +141,6 @@ class Record:
         self.gates = {side: wave[f"gate_{side}"] - wave["vrail"] / 2 for side in SIDES}
         self.switch_edges = {side: edges(t, gate) for side, gate in self.gates.items()}
         self.current_edges = edges(t, wave["iout"])
-        self.coil_edges = {side: edges(t, COIL_SIGN[side] * wave["icoil"]) for side in SIDES}
         self.peaks = {
             side: np.array([peak_index(t, wave["iout"], start, end) for start, end in zip(*ends)])
             for side, ends in self.half_cycles.items()
@@ -230,32 +229,30 @@ def switch_pulse(record, side, number):
     return (ons[-1] if ons.size else start), turn_off
 
 
-def turn_off_error(record, side, number):
+# turn-off error of one pulse, negative while the switch current still flows
+# forward at the opening and positive once it has reversed, with that current
+# and the half-cycle's peak
+def turn_off(record, side, number):
     t, current = record.t, record.wave["iout"]
-    on, turn_off = switch_pulse(record, side, number)
-    end = record.cells[side][number]
+    on, opening = switch_pulse(record, side, number)
+    level = np.interp(opening, t, current)
+    peak = current[record.peaks[side][number - 1]]
 
-    # late: the switch current fell through zero after its peak and before the
-    # opening
-    span = window(t, on, turn_off)
+    # late: time since the switch current fell through zero after its peak
+    span = window(t, on, opening)
     if span.stop > span.start:
         top = t[span.start + np.argmax(current[span])]
         falls = record.current_edges[0]
-        falls = falls[(falls > top) & (falls <= turn_off)]
+        falls = falls[(falls > top) & (falls <= opening)]
         if falls.size:
-            return turn_off - falls[0]
+            return opening - falls[0], level, peak
 
-    # early: after the opening the coil current goes on charging C_t or the
-    # body diode until it reaches zero at the input's next peak. A coil current
-    # that has already reversed puts that peak at the opening itself.
-    coil = COIL_SIGN[side] * record.wave["icoil"]
-    if np.interp(turn_off, t, coil) <= 0:
-        return 0.0
-    zeros = record.coil_edges[side][0]
-    zeros = zeros[(zeros > turn_off) & (zeros <= end)]
-    if not zeros.size:
-        raise MeasureError(f"side {side} half-cycle {number}: coil current does not reach zero after turn-off")
-    return turn_off - zeros[0]
+    # early: time the current would still take to reach zero at the slope of
+    # its last nanosecond before the gate edge
+    slope = (level - np.interp(opening - SLOPE_SPAN, t, current)) / SLOPE_SPAN
+    if not slope < 0:
+        raise MeasureError(f"side {side} half-cycle {number}: switch current is not falling at turn-off")
+    return level / slope, level, peak
 
 
 # fall of the switch voltage just before the opening, ahead of the gate edge
@@ -268,18 +265,22 @@ def turn_off_slew(record, side, number):
 
 
 def switch_timing(record):
-    errors, slews, conduction = {}, {}, {}
+    timing = {key: {} for key in ("error", "level", "share", "slew", "conduction")}
     counts = []
     for side in SIDES:
         closures = record.switch_edges[side][0]
         cells = record.cells[side]
         numbers = range(1, len(cells))
-        errors[side] = np.mean([turn_off_error(record, side, number) for number in numbers])
-        slews[side] = np.mean([turn_off_slew(record, side, number) for number in numbers])
-        conduction[side] = np.mean([np.subtract(*switch_pulse(record, side, number)[::-1]) for number in numbers])
+        offs = np.array([turn_off(record, side, number) for number in numbers])
+        timing["error"][side] = np.mean(offs[:, 0])
+        timing["level"][side] = np.mean(offs[:, 1])
+        timing["share"][side] = np.mean(100 * offs[:, 1] / offs[:, 2])
+        timing["slew"][side] = np.mean([turn_off_slew(record, side, number) for number in numbers])
+        timing["conduction"][side] = np.mean([np.subtract(*switch_pulse(record, side, number)[::-1])
+                                              for number in numbers])
         for start, end in zip(cells[:-1], cells[1:]):
             counts.append(np.count_nonzero((closures > start) & (closures <= end)))
-    return errors, slews, conduction, counts
+    return timing, counts
 
 
 def pulses(record):
@@ -314,7 +315,8 @@ def measure(wave, rload, crail):
     record = Record(wave)
     pce = power(record, rload, crail)
     ratios = reverse_ratios(record)
-    toff, slew, conduction, closures = switch_timing(record)
+    timing, closures = switch_timing(record)
+    toff = timing["error"]
     width, height = pulses(record)
     figures = {
         "pce_pct": pce,
@@ -326,6 +328,9 @@ def measure(wave, rload, crail):
         "toff_error_ns": 1e9 * max(toff.values(), key=abs),
         "toff_error_a_ns": 1e9 * toff["a"],
         "toff_error_b_ns": 1e9 * toff["b"],
+        "i_open_a_ua": 1e6 * timing["level"]["a"],
+        "i_open_b_ua": 1e6 * timing["level"]["b"],
+        "i_open_pct": max(timing["share"].values(), key=abs),
         "i_overhead_ua": 1e6 * record.average(wave["ivdd"]),
         "closures_max": max(closures),
         "closures_min": min(closures),
@@ -335,8 +340,8 @@ def measure(wave, rload, crail):
         "cycles": len(record.rises) - 1,
     }
     figures.update({f"ipeak_{side}_ma": 1e3 * height[side] for side in SIDES})
-    figures.update({f"toff_slew_{side}_mv_ns": 1e-6 * slew[side] for side in SIDES})
-    figures.update({f"conduction_{side}_ns": 1e9 * conduction[side] for side in SIDES})
+    figures.update({f"toff_slew_{side}_mv_ns": 1e-6 * timing["slew"][side] for side in SIDES})
+    figures.update({f"conduction_{side}_ns": 1e9 * timing["conduction"][side] for side in SIDES})
     for name, value in figures.items():
         if not np.isfinite(value):
             raise MeasureError(f"{name} is not a number")

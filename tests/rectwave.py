@@ -12,10 +12,12 @@ SLEW_SPAN = (1.2, 0.2)
 
 # switch and pulse per half-cycle, in ns from its start: the gate closes at
 # close, iout dips for 2 ns, rises to a 1 ns flat top centred on peak, falls
-# through zero at zero and goes on falling until the gate opens at open; the
-# coil current of the side is a sine that falls through zero at coil_zero
+# through zero at zero and goes on falling until the gate opens at open. A
+# knee (time in ns, current) bends the fall, whose last straight part then runs
+# from the knee through zero. The coil current of the side is a sine that falls
+# through zero at coil_zero, as rect.sp writes it, and is not measured.
 SWITCH = dict(close=12.0, peak=18.0, zero=24.0, open=25.0, height=8e-3, dip=0.0, extra=(), extra_cycle=None,
-              gate_open=None, coil_zero=22.0)
+              gate_open=None, coil_zero=22.0, knee=None)
 
 
 def switch(**changes):
@@ -33,16 +35,24 @@ def ramp(t, centre):
     return np.clip(0.5 + (t - centre) / EDGE, 0, 1)
 
 
+# start of the fall's last straight part, in ns, and iout there
+def fall_corner(side):
+    return side["knee"] or (side["peak"] + 0.5, side["height"])
+
+
 def current_at_open(side):
-    return side["height"] * (side["zero"] - side["open"]) / (side["zero"] - side["peak"] - 0.5)
+    time, level = fall_corner(side)
+    return level * (side["zero"] - side["open"]) / (side["zero"] - time)
 
 
 # pulse corners in ns from the closure, and iout at each
 def pulse_knots(side):
-    knots = np.array([0, 1, 2, side["peak"] - side["close"] - 0.5, side["peak"] - side["close"] + 0.5,
-                      side["open"] - side["close"], side["open"] - side["close"] + 0.3])
-    values = [0, -side["dip"], 0, side["height"], side["height"], current_at_open(side), 0]
-    return knots, values
+    corners = [(side["peak"] - 0.5, side["height"]), (side["peak"] + 0.5, side["height"])]
+    if side["knee"]:
+        corners.append(side["knee"])
+    corners += [(side["open"], current_at_open(side)), (side["open"] + 0.3, 0)]
+    times, levels = zip(*corners)
+    return np.r_[0, 1, 2, np.subtract(times, side["close"])], [0, -side["dip"], 0, *levels]
 
 
 def half_cycles(cycles, side_a, side_b):
@@ -113,24 +123,31 @@ def build(cycles=5, side_a=SWITCH, side_b=SWITCH, vpk=(2.2, 2.2), rail=(2.0, 2.0
 
 # forward charge of one pulse, also when the switch opens before iout reaches zero
 def forward_charge(side):
+    height = side["height"]
     rise = side["peak"] - 0.5 - side["close"] - 2
+    corner, corner_level = fall_corner(side)
+    upper = height * (rise / 2 + 1) + (height + corner_level) / 2 * (corner - side["peak"] - 0.5)
     if side["open"] >= side["zero"]:
-        return 0.5 * side["height"] * (side["zero"] - side["close"] - 2 + 1) * NS
+        return (upper + corner_level / 2 * (side["zero"] - corner)) * NS
     level = current_at_open(side)
-    fall = side["open"] - side["peak"] - 0.5
-    return (side["height"] * (rise / 2 + 1) + (side["height"] + level) / 2 * fall + level * 0.3 / 2) * NS
+    return (upper + (corner_level + level) / 2 * (side["open"] - corner) + level * 0.3 / 2) * NS
 
 
 def tail_charge(side):
     return 0.5 * -current_at_open(side) * (side["open"] - side["zero"]) * NS
 
 
-# expected turn-off figures of one side, from the shapes above
+# expected turn-off figures of one side, from the shapes above. An early
+# opening is only known here when its last nanosecond lies on the straight
+# fall through zero and the gate opens with the current.
 def turn_off_error(side):
-    open_ = side["gate_open"] or side["open"]
-    if open_ >= side["zero"]:
-        return open_ - side["zero"]
-    return min(open_ - side["coil_zero"], 0.0)
+    if side["open"] < side["zero"]:
+        assert side["gate_open"] is None and side["open"] - 1 >= fall_corner(side)[0]
+    return (side["gate_open"] or side["open"]) - side["zero"]
+
+
+def open_share(side):
+    return 100 * current_at_open(side) / side["height"]
 
 
 def turn_off_slew(side, vpk, rail, cycles):

@@ -7,11 +7,14 @@ import pytest
 
 TESTS = os.path.dirname(os.path.abspath(__file__))
 BENCHES = os.path.join(TESTS, "..", "benches")
-sys.path[:0] = [BENCHES, TESTS]
+CASES = os.path.join(TESTS, "cases")
+POST = os.path.join(BENCHES, "rect_post.py")
+sys.path[:0] = [BENCHES, TESTS, CASES]
 
+from make_rect_cases import RUNS  # noqa: E402
 from rectmeasure import MeasureError, Record, charges, measure, measure_folder  # noqa: E402
-from rectwave import (CRAIL, NS, PERIOD, RLOAD, SWITCH, build, forward_charge, switch,  # noqa: E402
-                      tail_charge, turn_off_error, turn_off_slew, write)
+from rectwave import (CRAIL, NS, PERIOD, RLOAD, SWITCH, build, current_at_open, forward_charge,  # noqa: E402
+                      open_share, sparse_grid, switch, tail_charge, turn_off_error, turn_off_slew, write)
 
 
 # power, rail and input
@@ -101,35 +104,74 @@ def test_capacitive_current_while_off_is_not_reverse_charge():
 # switch timing and pulse shape
 
 
-# late: opening less the switch current's zero; early: opening less the coil
-# current's zero, which is the input's next peak
-@pytest.mark.parametrize("opens, expected", [
-    ({"a": 25.5, "b": 19.0}, {"a": 1.5, "b": -3.0}),
-    ({"a": 20.8, "b": 24.7}, {"a": -1.2, "b": 0.7}),
+# the current at the opening sits on a corner of iout, so these waves are
+# sampled on a grid that holds every corner
+def exact(side_a, side_b):
+    return build(side_a=side_a, side_b=side_b, t=sparse_grid(5, side_a, side_b))
+
+
+# late: opening less the switch current's zero; early: minus the current at
+# the opening over its fall in the last nanosecond, which on a straight fall
+# is the opening less the zero
+@pytest.mark.parametrize("opens, expected, currents", [
+    ({"a": 25.5, "b": 20.0}, {"a": 1.5, "b": -4.0}, {"a": -2181.818, "b": 5818.182}),
+    ({"a": 20.8, "b": 24.7}, {"a": -3.2, "b": 0.7}, {"a": 4654.545, "b": -1018.182}),
 ], ids=["b worse", "a worse"])
-def test_turn_off_error_early_and_late(opens, expected):
+def test_turn_off_error_early_and_late(opens, expected, currents):
     sides = {name: switch(open=value) for name, value in opens.items()}
-    figures = measure(build(side_a=sides["a"], side_b=sides["b"]), RLOAD, CRAIL)
+    figures = measure(exact(sides["a"], sides["b"]), RLOAD, CRAIL)
     for name, side in sides.items():
         assert turn_off_error(side) == pytest.approx(expected[name])
         assert figures[f"toff_error_{name}_ns"] == pytest.approx(expected[name], abs=1e-3)
+        assert figures[f"i_open_{name}_ua"] == pytest.approx(currents[name], rel=1e-5)
     assert figures["toff_error_ns"] == pytest.approx(max(expected.values(), key=abs), abs=1e-3)
 
 
-def test_early_turn_off_follows_the_coil_current():
-    side_a = switch(open=19.0, coil_zero=21.0)
-    side_b = switch(open=19.0, coil_zero=22.5)
-    figures = measure(build(side_a=side_a, side_b=side_b), RLOAD, CRAIL)
-    assert figures["toff_error_a_ns"] == pytest.approx(-2.0, abs=1e-3)
-    assert figures["toff_error_b_ns"] == pytest.approx(-3.5, abs=1e-3)
-
-
-# the coil current has reversed but the switch current has not: the input
-# peaks at the opening
-def test_opening_after_the_coil_current_reversed_reads_zero():
-    figures = measure(build(side_a=switch(open=23.0), side_b=switch(open=26.0)), RLOAD, CRAIL)
-    assert figures["toff_error_a_ns"] == pytest.approx(0.0, abs=1e-9)
+# the coil current has reversed but the switch current has not, so the
+# opening is still early
+def test_opening_after_the_coil_current_reversed_is_early():
+    side_a = switch(open=23.0, coil_zero=22.0)
+    figures = measure(exact(side_a, switch(open=26.0)), RLOAD, CRAIL)
+    assert figures["toff_error_a_ns"] == pytest.approx(-1.0, abs=1e-3)
+    assert figures["i_open_a_ua"] == pytest.approx(1454.545, rel=1e-5)
     assert figures["toff_error_b_ns"] == pytest.approx(2.0, abs=1e-3)
+
+
+# the same 2 mA at the opening and the same fall from the peak to it, but one
+# side falls twice as fast over its last 2.5 ns
+@pytest.mark.parametrize("order", ["a steeper", "b steeper"])
+def test_twice_the_slope_halves_the_early_error(order):
+    gentle = switch(open=22.0, height=5.5e-3)
+    steep = switch(open=22.0, zero=23.0, height=5.5e-3, knee=(20.5, 5e-3))
+    names = ("a", "b") if order == "a steeper" else ("b", "a")
+    sides = dict(zip(names, (steep, gentle)))
+    figures = measure(exact(sides["a"], sides["b"]), RLOAD, CRAIL)
+    assert figures[f"toff_error_{names[0]}_ns"] == pytest.approx(-1.0, abs=1e-3)
+    assert figures[f"toff_error_{names[1]}_ns"] == pytest.approx(-2.0, abs=1e-3)
+    assert figures["toff_error_ns"] == pytest.approx(-2.0, abs=1e-3)
+    for name in names:
+        assert figures[f"i_open_{name}_ua"] == pytest.approx(2000, rel=1e-5)
+    assert figures["i_open_pct"] == pytest.approx(36.3636, rel=1e-5)
+
+
+def test_twice_the_current_at_twice_the_slope_keeps_the_error():
+    figures = measure(exact(switch(open=22.0), switch(open=22.0, height=16e-3)), RLOAD, CRAIL)
+    assert (figures["toff_error_a_ns"], figures["toff_error_b_ns"]) == pytest.approx((-2.0, -2.0), abs=1e-3)
+    assert (figures["i_open_a_ua"], figures["i_open_b_ua"]) == pytest.approx((2909.091, 5818.182), rel=1e-5)
+    assert figures["i_open_pct"] == pytest.approx(36.3636, rel=1e-5)
+
+
+# each side against its own peak, and the larger share of either sign
+@pytest.mark.parametrize("side_a, side_b, share", [
+    (switch(open=22.0), switch(open=20.0, height=2e-3), 72.7273),
+    (switch(open=20.0, height=2e-3), switch(open=22.0), 72.7273),
+    (switch(open=23.0), switch(open=25.5), -27.2727),
+    (switch(open=25.5), switch(open=23.0), -27.2727),
+], ids=["b larger share", "a larger share", "b larger reversed", "a larger reversed"])
+def test_current_at_the_opening_picks_the_larger_share(side_a, side_b, share):
+    figures = measure(exact(side_a, side_b), RLOAD, CRAIL)
+    assert figures["i_open_pct"] == pytest.approx(share, rel=1e-5)
+    assert max(open_share(side_a), open_share(side_b), key=abs) == pytest.approx(share, rel=1e-5)
 
 
 @pytest.mark.parametrize("order", ["a larger", "b larger"])
@@ -187,7 +229,8 @@ def test_command_prints_every_figure(tmp_path):
     assert run.returncode == 0, run.stderr
     names = [line.split(" = ")[0] for line in run.stdout.splitlines()]
     assert names == ["pce_pct", "vrail_v", "vin_pk_v", "qrev_pct", "qrev_on_pct", "qrev_off_pct", "toff_error_ns",
-                     "toff_error_a_ns", "toff_error_b_ns", "i_overhead_ua", "closures_max", "closures_min",
+                     "toff_error_a_ns", "toff_error_b_ns", "i_open_a_ua", "i_open_b_ua", "i_open_pct",
+                     "i_overhead_ua", "closures_max", "closures_min",
                      "pulse_width_ns", "pulse_peak_ma", "i_between_ua", "cycles", "ipeak_a_ma", "ipeak_b_ma",
                      "toff_slew_a_mv_ns", "toff_slew_b_mv_ns", "conduction_a_ns", "conduction_b_ns"]
     assert "cycles = 5" in run.stdout.splitlines()
@@ -249,11 +292,12 @@ def test_run_folder_must_be_given():
         measure_folder("")
 
 
-def test_missing_column_fails(tmp_path):
+@pytest.mark.parametrize("column", ["gate_b", "iout"])
+def test_missing_column_fails(tmp_path, column):
     write(tmp_path, build(cycles=3))
     path = tmp_path / "rect_wave.txt"
-    path.write_text(path.read_text().replace("gate_b", "gate_x", 1))
-    with pytest.raises(MeasureError, match="missing column gate_b"):
+    path.write_text(path.read_text().replace(column, "unknown", 1))
+    with pytest.raises(MeasureError, match=f"missing column {column}"):
         measure_folder(str(tmp_path))
 
 
@@ -266,11 +310,10 @@ def test_measurement_that_cannot_run_fails(wave, message):
         measure(wave, RLOAD, CRAIL)
 
 
-def test_coil_current_that_never_reverses_fails():
-    wave = build(side_a=switch(open=19.0))
-    wave["icoil"] = np.full_like(wave["time"], 1e-3)
-    with pytest.raises(MeasureError, match="side a half-cycle 1: coil current does not reach zero after turn-off"):
-        measure(wave, RLOAD, CRAIL)
+# the gate opens on the rise, where no zero lies ahead on the current's slope
+def test_opening_before_the_current_falls_fails():
+    with pytest.raises(MeasureError, match="side a half-cycle 1: switch current is not falling at turn-off"):
+        measure(build(side_a=switch(gate_open=17.0)), RLOAD, CRAIL)
 
 
 def test_switch_that_never_opens_fails():
@@ -278,3 +321,25 @@ def test_switch_that_never_opens_fails():
     wave["gate_a"] = np.zeros_like(wave["time"])
     with pytest.raises(MeasureError, match="side a half-cycle 1: no switch turn-off"):
         measure(wave, RLOAD, CRAIL)
+
+
+# figures at the opening in the generated cases
+@pytest.mark.parametrize("name", list(RUNS))
+def test_case_gives_the_current_at_the_opening(name):
+    run = subprocess.run([sys.executable, POST], capture_output=True, text=True,
+                         env={**os.environ, "SIGNOFF_DIR": os.path.join(CASES, name)})
+    assert run.returncode == 0, run.stderr
+    figures = {key: float(value) for key, value in (line.split(" = ") for line in run.stdout.splitlines())}
+    sides = {"a": RUNS[name]["side_a"], "b": RUNS[name]["side_b"]}
+    for side_name, side in sides.items():
+        assert figures[f"i_open_{side_name}_ua"] == pytest.approx(1e6 * current_at_open(side), rel=2e-3)
+    share = max((open_share(side) for side in sides.values()), key=abs)
+    assert figures["i_open_pct"] == pytest.approx(share, rel=2e-3)
+
+
+def test_case_without_the_switch_current_fails():
+    run = subprocess.run([sys.executable, POST], capture_output=True, text=True,
+                         env={**os.environ, "SIGNOFF_DIR": os.path.join(CASES, "rect_no_iout")})
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert "rect_wave.txt: missing column iout" in run.stderr

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -14,10 +15,16 @@ CYCLES = 3
 EARLY = switch(open=20.6, dip=1e-3)
 LATE = switch(open=24.6, dip=0.2e-3, extra=[(4, 5)])
 
+# both open early with 2 mA of a 5.5 mA peak, side b's current falling twice
+# as fast over its last 2.5 ns, so its error is half of side a's
+GENTLE = switch(open=22.0, height=5.5e-3)
+STEEP = switch(open=22.0, zero=23.0, height=5.5e-3, knee=(20.5, 5e-3))
+
 RUNS = {
     "rect_clean": dict(side_a=EARLY, side_b=LATE, rail=(2.0, 2.1)),
     "rect_swapped": dict(side_a=LATE, side_b=EARLY, rail=(2.0, 2.1)),
     "rect_tail": dict(side_a=switch(open=24.7), side_b=switch(open=25.5), rail=(2.05, 2.0)),
+    "rect_steep": dict(side_a=GENTLE, side_b=STEEP, rail=(2.0, 2.0)),
 }
 
 
@@ -40,9 +47,16 @@ def damage(source, folder, change_wave=None, change_params=None):
         (folder / "rect_params.txt").write_text(text)
 
 
-# gate_b is the first column as written
-def drop_gate_b(lines):
-    return [" " + line.split(None, 1)[1] for line in lines]
+# each field goes with the blanks after it, so that the rest keeps its spacing
+def drop_column(name):
+    def change(lines):
+        index = lines[0].split().index(name)
+        cut = []
+        for line in lines:
+            parts = re.split(r"(\s+)", line)
+            cut.append("".join(parts[:2 * index + 2] + parts[2 * index + 4:]))
+        return cut
+    return change
 
 
 def text_line(lines):
@@ -66,7 +80,8 @@ def main():
         make_run(root / name, **run)
 
     clean = root / "rect_clean"
-    damage(clean, root / "rect_missing_column", drop_gate_b)
+    damage(clean, root / "rect_missing_column", drop_column("gate_b"))
+    damage(clean, root / "rect_no_iout", drop_column("iout"))
     damage(clean, root / "rect_text_line", text_line)
     damage(clean, root / "rect_truncated", truncate)
     damage(clean, root / "rect_short", drop_rows)
