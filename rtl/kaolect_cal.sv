@@ -1,5 +1,5 @@
 module kaolect_cal #(
-  parameter int SETTLE_CYCLES = 64,
+  parameter int SETTLE_CYCLES = 40,
   parameter int BIT_CYCLES    = 4
 ) (
   input  logic       clk,
