@@ -14,7 +14,8 @@ LAYERS = {
 # rules used below (um)
 CUT = 0.19
 PAD = 0.30
-WIRE = 0.30
+WIRE = 0.20
+TRACK = 0.30
 WIRE_SPACE = 0.50
 SLOT = 0.60
 TAP_EVERY = 12.0
@@ -172,6 +173,7 @@ class Row:
         self.up, self.down = [], []
         self.height = 0.0
         self.runs = [[]]
+        self.links, self.straps = [], []
 
     def box(self, layer, x0, y0, x1, y1):
         self.cell.shapes(self.drawing.index[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -189,7 +191,7 @@ class Row:
 
     # one mos from its pcell, with a contacted pad under every gate finger and
     # one over every source and drain strip
-    def mos(self, device, x, strap=0.0):
+    def mos(self, device, x, strap=0.0, role=None, strapped=()):
         width = device.w / device.fingers
         cell = self.drawing.pcell(device.kind, {"w": f"{device.w:g}u", "l": f"{device.l:g}u", "ng": str(device.fingers)})
         activ = self.drawing.shapes_of(cell, "Activ")
@@ -197,8 +199,15 @@ class Row:
         strips = [box.transformed(trans) for box in self.drawing.shapes_of(cell, "Metal1")]
         gates = [box.transformed(trans) for box in self.drawing.shapes_of(cell, "GatPoly")]
         pad_y = width + 0.40
-        for net, strip in zip(device.strips, strips):
+        for number, (net, strip) in enumerate(zip(device.strips, strips)):
             xc = strip.center().x
+            if role == "p" and number in strapped:
+                # reached from the nmos drain below by a strap
+                self.box("Metal1", strip.left, -0.60, strip.right, strip.bottom + 0.01)
+                self.square("Metal1", xc, -0.45, PAD)
+                self.square("Via1", xc, -0.45, CUT)
+                self.straps.append((xc, -0.45))
+                continue
             if strap:
                 # the switch carries 1.5 mA peaks: each strip gets its own
                 # via column and a wide metal2 strap
@@ -213,6 +222,17 @@ class Row:
             self.square("Metal1", xc, pad_y, PAD)
             self.square("Via1", xc, pad_y, CUT)
             self.up.append((net, xc, pad_y, strap or WIRE))
+            if role == "n" and number in strapped:
+                self.straps.append((xc, pad_y))
+        left = min(box.transformed(trans).left for box in activ)
+        right = max(box.transformed(trans).right for box in activ)
+        self.runs[-1].append((left, right, width))
+
+        # a linked column takes its gate from the poly joining the pair
+        if role:
+            self.links.append((device.g, gates[0].center().x, device.l, gates[0].top if role == "n" else gates[0].bottom))
+            return right
+
         # every finger's gate contacted, joined on metal1, one riser
         for gate in gates:
             self.box("GatPoly", gate.left, -0.72, gate.right, gate.bottom + 0.01)
@@ -222,9 +242,6 @@ class Row:
         xc = gates[len(gates) // 2].center().x
         self.square("Via1", xc, -0.50, CUT)
         self.down.append((device.g, xc, -0.50, WIRE))
-        left = min(box.transformed(trans).left for box in activ)
-        right = max(box.transformed(trans).right for box in activ)
-        self.runs[-1].append((left, right, width))
         return right
 
     def tap(self, kind, x, net):
@@ -309,7 +326,7 @@ def pack(spans, widths):
 
     tracks = []
     for net, (left, right) in sorted(spans.items(), key=order):
-        width = widths.get(net, WIRE)
+        width = widths.get(net, TRACK)
         for track in tracks:
             if all(left > end + WIRE_SPACE + 0.3 or right < start - WIRE_SPACE - 0.3 for start, end in track["spans"]) \
                     and abs(track["width"] - width) < 1e-9:
@@ -350,12 +367,30 @@ def place_rows(drawing, groups, slots):
                 else:
                     xp, last_p = at, at
         else:
-            for device in group.n:
+            # pairs with one gate net share a poly column, and drains of one
+            # net are strapped straight across
+            pairs = 0
+            while pairs < min(len(group.n), len(group.p)) and group.n[pairs].g == group.p[pairs].g \
+                    and group.n[pairs].fingers == 1 and group.p[pairs].fingers == 1:
+                pairs += 1
+            for index in range(pairs):
+                nmos_device, pmos_device = group.n[index], group.p[index]
+                xn = xp = max(xn, xp)
+                if xn + 1.5 - min(last_n, last_p) > TAP_EVERY:
+                    last_n = last_p = xn
+                    xn = n_row.tap("ptap1", xn, "vss") + 0.6
+                    xp = p_row.tap("ntap1", xp, "vdd") + 0.6
+                    xn = xp = max(xn, xp)
+                strapped = [index for index, (low, high) in enumerate(zip(nmos_device.strips, pmos_device.strips))
+                            if low == high and low not in ("vdd", "vss")]
+                xn = n_row.mos(nmos_device, xn, role="n", strapped=strapped) + 0.5
+                xp = p_row.mos(pmos_device, xp + (nmos_device.l - pmos_device.l) / 2, role="p", strapped=strapped) + 0.5
+            for device in group.n[pairs:]:
                 if xn + drawing.activ_width(device) - last_n > TAP_EVERY:
                     last_n = xn
                     xn = n_row.tap("ptap1", xn, "vss") + 0.6
                 xn = n_row.mos(device, xn) + 0.5
-            for device in group.p:
+            for device in group.p[pairs:]:
                 if xp + drawing.activ_width(device) - last_p > TAP_EVERY:
                     last_p = xp
                     xp = p_row.tap("ntap1", xp, "vdd") + 0.6
@@ -388,7 +423,7 @@ def build():
     # a slot in the gap nearest the median of its terminals
     n_row, p_row, _, _, gap_x = place_rows(drawing, groups, {})
     where = {}
-    for channel, terminals in channels_of(n_row, p_row).items():
+    for channel, terminals in list(channels_of(n_row, p_row).items()) + [("n_sd", n_row.links)]:
         for net, xc, _, _ in terminals:
             where.setdefault(net, (set(), []))
             where[net][0].add(channel)
@@ -442,6 +477,11 @@ def build():
     def toward(offsets, edge, sign):
         return {net: (edge + sign * depth, width) for net, (depth, width) in offsets.items()}
 
+    # linked gates: one contact on each poly column just above the nmos row
+    pin_y = n_top + 0.50
+    for net, xc, length, _ in n_row.links:
+        n_row.up.append((net, xc, pin_y, WIRE))
+
     track_y = {}
     offsets, depth = lay_channel(n_row.down, "n_gate")
     n_gate = toward(offsets, depth, -1)
@@ -454,6 +494,15 @@ def build():
     p_base = y + depth + 1.4
     offsets, depth = lay_channel(p_row.up, "p_sd")
     p_sd = toward(offsets, p_base + p_top + 0.6, 1)
+    for (net, xc, length, top), (_, _, p_length, bottom) in zip(n_row.links, p_row.links):
+        poly = min(length, p_length)
+        drawing.box("GatPoly", xc - poly / 2, n_base + top - 0.01, xc + poly / 2, p_base + bottom + 0.01)
+        drawing.square("Cont", xc, n_base + pin_y, 0.16)
+        drawing.square("Metal1", xc, n_base + pin_y, PAD)
+        drawing.square("Via1", xc, n_base + pin_y, CUT)
+    for (xc, pad_y), (x_top, y_top) in zip(n_row.straps, p_row.straps):
+        drawing.box("Metal2", xc - WIRE / 2, n_base + pad_y - 0.15, xc + WIRE / 2, p_base + y_top + 0.15)
+        drawing.box("Metal2", min(xc, x_top) - WIRE / 2, p_base + y_top - 0.15, max(xc, x_top) + WIRE / 2, p_base + y_top + 0.15)
     drawing.top.insert(pya.DCellInstArray(n_row.cell.cell_index(), pya.DCplxTrans(0, n_base)))
     drawing.top.insert(pya.DCellInstArray(p_row.cell.cell_index(), pya.DCplxTrans(0, p_base)))
 
@@ -468,7 +517,10 @@ def build():
             channel_spans.setdefault(net, []).append((left, right, y))
         for net, xc, pad_y, width in terminals:
             y = placed[net][0]
-            drawing.box("Metal2", xc - width / 2, min(base + pad_y, y) - 0.15, xc + width / 2, max(base + pad_y, y) + 0.15)
+            low, high = min(base + pad_y, y) - 0.15, max(base + pad_y, y) + 0.15
+            if high - low < 0.8:
+                low, high = (low, low + 0.8) if y > base + pad_y else (high - 0.8, high)
+            drawing.box("Metal2", xc - width / 2, low, xc + width / 2, high)
             drawing.square("Via2", xc, y, CUT)
     for net, xc in crossing_x.items():
         ys = track_y[net]
