@@ -19,7 +19,7 @@ TRACK = 0.30
 WIRE_SPACE = 0.50
 SLOT = 0.60
 TAP_EVERY = 12.0
-FINGER_MAX = 2.2
+FINGER_MAX = 3.0
 
 PORTS = ["vin", "vout", "vdd", "vss", "ibias", "en", "code3", "code2", "code1", "code0", "toff"]
 
@@ -124,27 +124,33 @@ def columns():
     # out2, cmp and ng beside it
     groups.append(Group(mirror_row(), sense_row(), centred="both"))
     groups.append(Group([nmos("xmi1", 2.0, 8.0, "ng", "ibias", "vss"), nmos("xms1", 1.0, 0.45, "ng", "win", "nt1"),
-                         nmos("xmn4s", 1.0, 0.45, "n4", "onb", "vss"), nmos("xia_n", 1.0, 0.45, "c", "out2", "vss")],
+                         nmos("xmn4s", 1.0, 0.45, "n4", "onb", "vss")],
                         [pmos("xmv3", 1.0, 0.4, "out2", "onb", "nv3"), pmos("xmp3s", 0.5, 0.4, "out2", "on", "np3"),
-                         pmos("xia_p", 0.5, 0.45, "c", "out2", "vdd"),
                          pmos("xmv2", 0.6, 0.4, "out2", "onb", "nv2"), pmos("xmv1", 0.4, 0.4, "out2", "onb", "nv1"),
                          pmos("xmv0", 0.3, 0.4, "out2", "onb", "nv0"),
                          pmos("xmd3", 1.0, 0.4, "nv3", "code3", "nu3"), pmos("xmd2", 0.6, 0.4, "nv2", "code2", "nu2"),
                          pmos("xmd1", 0.4, 0.4, "nv1", "code1", "nu1"), pmos("xmd0", 0.3, 0.4, "nv0", "code0", "nu0"),
                          pmos("xrss", 2.0, 0.4, "s1", "onb", "vdd")]))
 
-    # decision and state next to the core, then blanking, lockout, window and driver
-    groups.append(inv("xob", "onb", "on", 1.5, 3.0))
-    groups.append(nand3("xy", "on", "x1", "x2", "x3", 1.5, 1.5))
+    # decision, state and driver between the core and the switch; blanking,
+    # lockout and window beyond it
+    groups.append(inv("xia", "c", "out2", 1.0, 0.5))
     groups.append(nand3("xx1", "x1", "c", "setok", "en", 1.2, 0.6))
     groups.append(nand3("xx3", "x3", "on", "c", "en", 1.0, 0.5))
     groups.append(nand3("xx2", "x2", "on", "mdb", "en", 0.5, 0.5))
-    groups.append(inv("xso", "setok", "held", 0.3, 0.6))
-    groups.append(nand2("xlv", "held", "lockb", "vhigh", 0.3, 0.3))
+    groups.append(nand3("xy", "on", "x1", "x2", "x3", 1.5, 1.5))
+    groups.append(inv("xob", "onb", "on", 1.5, 3.0))
+    groups.append(inv("xpp", "pg", "onb", 1.0, 3.0))
+    groups.append(inv("xpn", "ngd", "onb", 2.0, 1.0))
+    groups.append(inv("xtf", "toff", "ngd", 0.5, 1.0))
+    groups.append(([nmos("xdn", 3.0, 0.45, "gate", "ngd", "vss")], [pmos("xdp", 6.0, 0.4, "gate", "pg", "vdd", 2)]))
+    groups.append(SWITCH_SLOT)
     groups.append(nand2("xan", "aon", "held", "onb", 0.3, 0.3))
     groups.append(inv_lim("xmk1", "mdx", "on", wp=0.6, units=16))
     groups.append(inv("xmk2", "md", "mdx", 0.3, 0.3))
     groups.append(inv("xmk3", "mdb", "md", 0.3, 0.6))
+    groups.append(inv("xso", "setok", "held", 0.3, 0.6))
+    groups.append(nand2("xlv", "held", "lockb", "vhigh", 0.3, 0.3))
     groups.append(nor2("xl2", "lockb", "md", "lock", 0.3, 1.2))
     groups.append(nor2("xl1", "lock", "vlow", "lockb", 0.3, 1.2))
     groups.append(inv("xwh3", "vlow", "vhigh", 0.3, 0.3))
@@ -152,14 +158,13 @@ def columns():
     groups.append(inv("xwi", "win", "winb", 1.0, 1.0))
     groups.append(inv("xwh2", "vhigh", "vhighb", 0.3, 0.6))
     groups.append(inv_lim("xwh", "vhighb", "vin", wp=0.3, lp=1.0, units=32))
-    groups.append(inv("xpp", "pg", "onb", 1.0, 3.0))
-    groups.append(inv("xpn", "ngd", "onb", 2.0, 1.0))
-    groups.append(inv("xtf", "toff", "ngd", 0.5, 1.0))
-    groups.append(([nmos("xdn", 3.0, 0.45, "gate", "ngd", "vss")], [pmos("xdp", 6.0, 0.4, "gate", "pg", "vdd", 2)]))
     return [group if isinstance(group, Group) else Group(*group) for group in groups]
 
 
-SWITCH = pmos("xsw", 55.0, 0.4, "vin", "gate", "vout", 10)
+SWITCH_SLOT = Group([], [], centred="switch")
+
+
+SWITCH = pmos("xsw", 55.0, 0.4, "vin", "gate", "vout", 20)
 RESISTOR = ("xrs", "vdd", "s1")
 
 
@@ -344,9 +349,23 @@ def place_rows(drawing, groups, slots):
     row_start = x
     last_n = last_p = -1e9
     crossing_x, gap_x = {}, []
+    wells = []
+    well_start = row_start - 1.0
     for number, group in enumerate(groups):
         xn = xp = x
-        if group.centred:
+        if group.centred == "switch":
+            n_row.tap("ptap1", x, "vss")
+            wells.append((well_start, p_row.tap("ntap1", x, "vdd") + 0.9))
+            switch_start = wells[-1][1] + 2.5
+            at = p_row.tap("ntap1", switch_start, "vout") + 0.6
+            at = p_row.mos(SWITCH, at, strap=0.5) + 0.6
+            switch_end = p_row.tap("ntap1", at, "vout")
+            well_start = switch_end + 2.5
+            xn = xp = well_start + 1.0
+            xp = p_row.tap("ntap1", xp, "vdd") + 0.6
+            xn = n_row.tap("ptap1", xn, "vss") + 0.6
+            last_n = last_p = well_start + 1.0
+        elif group.centred:
             # a matched half: its tap at the outer end, each row centred in the
             # group, so that the two halves mirror each other about the middle
             taps = {"left": "first", "right": "last"}.get(group.centred, "both")
@@ -402,13 +421,8 @@ def place_rows(drawing, groups, slots):
             x += SLOT
         x += 0.3
     n_row.tap("ptap1", x, "vss")
-    vdd_well_end = p_row.tap("ntap1", x, "vdd") + 0.9
-    x = vdd_well_end + 2.5
-    switch_start = x
-    x = p_row.tap("ntap1", x, "vout") + 0.6
-    x = p_row.mos(SWITCH, x, strap=0.5) + 0.6
-    switch_end = p_row.tap("ntap1", x, "vout")
-    return n_row, p_row, (row_start, vdd_well_end, switch_start, switch_end), crossing_x, gap_x
+    wells.append((well_start, p_row.tap("ntap1", x, "vdd") + 0.9))
+    return n_row, p_row, (row_start, wells, switch_start, switch_end), crossing_x, gap_x
 
 
 def channels_of(n_row, p_row):
@@ -438,16 +452,18 @@ def build():
     drawing.layout.delete_cell(n_row.cell.cell_index())
     drawing.layout.delete_cell(p_row.cell.cell_index())
     n_row, p_row, edges, crossing_x, _ = place_rows(drawing, groups, slots)
-    row_start, vdd_well_end, switch_start, switch_end = edges
+    row_start, wells, switch_start, switch_end = edges
     p_row.implant()
 
     # wells and thick oxide
     n_top = max(1.0, max(y for _, _, y, _ in n_row.up) + 0.15)
     p_top = max(y for _, _, y, _ in p_row.up) + 0.15
-    n_row.cell.shapes(drawing.index["ThickGateOx"]).insert(pya.DBox(row_start - 0.6, -1.0, vdd_well_end, n_top + 0.4))
-    p_row.cell.shapes(drawing.index["NWell"]).insert(pya.DBox(row_start - 1.0, -1.0, vdd_well_end, p_top + 0.4))
+    row_end = wells[-1][1]
+    n_row.cell.shapes(drawing.index["ThickGateOx"]).insert(pya.DBox(row_start - 0.6, -1.0, row_end, n_top + 0.4))
+    for left, right in wells:
+        p_row.cell.shapes(drawing.index["NWell"]).insert(pya.DBox(left, -1.0, right, p_top + 0.4))
     p_row.cell.shapes(drawing.index["NWell"]).insert(pya.DBox(switch_start - 1.0, -1.0, switch_end + 1.0, p_top + 0.4))
-    p_row.cell.shapes(drawing.index["ThickGateOx"]).insert(pya.DBox(row_start - 1.0, -1.0, switch_end + 1.0, p_top + 0.4))
+    p_row.cell.shapes(drawing.index["ThickGateOx"]).insert(pya.DBox(row_start - 1.0, -1.0, row_end, p_top + 0.4))
 
     # channels, bottom to top: nmos gates, nmos row, nmos drains, pmos gates, pmos row, pmos drains
     def spans(terminals, channel):
