@@ -7,16 +7,16 @@ xmb ibias ibias vss vss sg13_hv_nmos w=1u l=2u ng=2 as=0.26p ad=0.17p ps=2.6u pd
 
 * window: vhigh rises once vin is within about 0.6 V of the rail. vin
 * crosses the trip slowly, so the detector's pull-down is current-limited.
-xwh vhighb vin vdd vss ibias path_inv_lim wp=0.3u lp=1u units=32 ; 2 uA at most
+xwh vhighb vin vdd vss ibias path_inv_lim wp=0.3u lp=1u units=32 ; 4 uA at most
 xwh2 vhigh vhighb vdd vss path_inv wn=0.3u wp=0.6u
 xwh3 vlow vhigh vdd vss path_inv wn=0.3u wp=0.3u ; re-arms the lockout
 xwn winb vhigh aon vdd vss path_nand2 wn=0.5u wp=0.5u
 xwi win winb vdd vss path_inv wn=1u wp=1u
 
-* tail: 4 uA while the window is open, 62.5 nA idle
-xmi1 ng ibias vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one unit, 62.5 nA, keeps m1 just on
+* tail: 8 uA while the window is open, 125 nA idle
+xmi1 ng ibias vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one unit, 125 nA, keeps m1 just on
 xms1 ng win nt1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmt1 nt1 ibias vss vss sg13_hv_nmos w=32u l=2u ng=8 as=5.76p ad=4.48p ps=39.2u pd=29.12u ; 64 units' width in eight 4u fingers, so the row stays short
+xmt1 nt1 ibias vss vss sg13_hv_nmos w=32u l=2u ng=16 as=5.44p ad=5.12p ps=43.4u pd=40.3u ; 64 units' width, drawn in two halves of eight 2u fingers
 
 * common-gate pair: m1 senses the rail, m2 the switch node. While the
 * switch is off, the m1 and m3 currents in rs lower their sources and with
@@ -38,10 +38,10 @@ xmp3 out2 ng s1 vdd sg13_hv_pmos w=2.75u l=0.5u as=0.94p ad=0.94p ps=6.18u pd=6.
 xmp3o np3 ng s1 vdd sg13_hv_pmos w=1.25u l=0.5u as=0.43p ad=0.43p ps=3.18u pd=3.18u ; the other 0.3125, while off: the codes sit 1.25 lower, centred over the corners
 xmp3s out2 on np3 vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* trim dac: units of a quarter of the m1 current into out2 while the switch
-* is on; a clear code bit adds its units and opens the switch earlier.
-* Units of an eighth left the zero-current code at 0 at the ss corners;
-* with units of a quarter the corners and draws fit in the 16 codes. Short
+* trim dac: units of 3/8 of the m1 current into out2 while the switch is
+* on; a clear code bit adds its units and opens the switch earlier. Units
+* of a quarter fitted the schematic without its wiring; the drawn wiring
+* delays the decision, so the units were made 1.5 times larger. Short
 * units keep ng light, so it settles within the window's lead
 xmu3 nu3 ng s1 vdd sg13_hv_pmos w=24u l=1u ng=8 as=4.35p ad=4.08p ps=35.3u pd=32.4u ; 8 units
 xmd3 nv3 code3 nu3 vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -70,7 +70,7 @@ xlv held lockb vhigh vdd vss path_nand2 wn=0.3u wp=0.3u
 xso setok held vdd vss path_inv wn=0.3u wp=0.6u
 xan aon held onb vdd vss path_nand2 wn=0.3u wp=0.3u
 xob onb on vdd vss path_inv wn=3u wp=6u
-xmk1 mdx on vdd vss ibias path_inv_lim wp=0.6u units=16 ; 1 uA into mdx sets the blanking time, about 3 ns
+xmk1 mdx on vdd vss ibias path_inv_lim wp=0.6u units=16 ; 2 uA into mdx sets the blanking time
 xmk2 md mdx vdd vss path_inv wn=0.3u wp=0.3u
 xmk3 mdb md vdd vss path_inv wn=0.3u wp=0.6u
 
@@ -87,7 +87,7 @@ xdn gate ngd vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.6
 xtf toff ngd vdd vss path_inv wn=0.5u wp=1u ; latch strobe input, high while off
 
 * switch, about 140 ohm at a 2.1 V rail
-xsw vin gate vout vout sg13_hv_pmos w=55u l=0.4u ng=10 as=12.1p ad=10.4p ps=70.4u pd=58.8u
+xsw vin gate vout vout sg13_hv_pmos w=55u l=0.4u ng=20 as=11.3p ad=10.5p ps=19.4u pd=7.6u
 
 .ends path
 
