@@ -5,7 +5,7 @@ COSIM_LIB := build/kaolect_cal_cosim.so
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: cosim layout lint test signoff check rect crossings mismatch pathbench nanprobe clean
+.PHONY: cosim layout lint test signoff check rect crossings mismatch pathbench inputrange nanprobe clean
 
 cosim: $(COSIM_LIB)
 
@@ -62,6 +62,13 @@ mismatch: cosim layout
 pathbench:
 	signoff sim signoff/path/kaolect_path.toml path --corner tt --out build/pathbench
 	signoff sim signoff/path/kaolect_path.toml path --corner tt --at rload=180000 --out build/pathbench180
+
+# outside CI: the whole circuit at 2.0 and 2.8 V peak at the four corners,
+# with the drawn paths extracted; results are recorded in doc/inputrange.rst
+INPUTRANGE := signoff/inputrange/kaolect_inputrange.toml
+inputrange: cosim layout
+	signoff sim $(INPUTRANGE) rect --corner tt,ss_cold,ss_hot,ff_hot --at vpk=2.0 --out build/inputrange_2v0
+	signoff sim $(INPUTRANGE) rect --corner tt,ss_cold,ss_hot,ff_hot --at vpk=2.8 --out build/inputrange_2v8
 
 # diagnostic, outside CI: a library that, preloaded into ngspice, reports the
 # first compiled-model evaluation that turns finite node voltages into NaN
