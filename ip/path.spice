@@ -3,18 +3,18 @@
 .subckt path vin vout vdd vss ibias en code3 code2 code1 code0 toff
 
 * bias input, 250 nA from the reference
-xmb ibias ibias vss vss sg13_hv_nmos w=1u l=2u ng=2 as=0.26p ad=0.17p ps=2.6u pd=1.68u ; two units of 0.5u/2u, 125 nA each: the tail, window, blanking and idle currents are twice those of a four-unit diode, against the drawn wiring
+xmb ibias ibias vss vss sg13_hv_nmos w=2u l=2u ng=4 as=0.43p ad=0.34p ps=4.3u pd=3.4u ; four units of 0.5u/2u, 62.5 nA each; one unit set the tail's mismatch
 
 * window: vhigh rises once vin is within about 0.6 V of the rail. vin
 * crosses the trip slowly, so the detector's pull-down is current-limited.
-xwh vhighb vin vdd vss ibias path_inv_lim wp=0.3u lp=1u units=32 ; 4 uA at most
+xwh vhighb vin vdd vss ibias path_inv_lim wp=0.3u lp=1u units=32 ; 2 uA at most
 xwh2 vhigh vhighb vdd vss path_inv wn=0.3u wp=0.6u
 xwh3 vlow vhigh vdd vss path_inv wn=0.3u wp=0.3u ; re-arms the lockout
 xwn winb vhigh aon vdd vss path_nand2 wn=0.5u wp=0.5u
 xwi win winb vdd vss path_inv wn=1u wp=1u
 
-* tail: 8 uA while the window is open, 125 nA idle
-xmi1 ng ibias vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one unit, 125 nA, keeps m1 just on
+* tail: 4 uA while the window is open, 62.5 nA idle
+xmi1 ng ibias vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one unit, 62.5 nA, keeps m1 just on
 xms1 ng win nt1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmt1 nt1 ibias vss vss sg13_hv_nmos w=32u l=2u ng=16 as=5.44p ad=5.12p ps=43.4u pd=40.3u ; 64 units' width, drawn in two halves of eight 2u fingers
 
@@ -38,39 +38,39 @@ xmp3 out2 ng s1 vdd sg13_hv_pmos w=2.75u l=0.5u as=0.94p ad=0.94p ps=6.18u pd=6.
 xmp3o np3 ng s1 vdd sg13_hv_pmos w=1.25u l=0.5u as=0.43p ad=0.43p ps=3.18u pd=3.18u ; the other 0.3125, while off: the codes sit 1.25 lower, centred over the corners
 xmp3s out2 on np3 vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* trim dac: units of 3/8 of the m1 current into out2 while the switch is
-* on; a clear code bit adds its units and opens the switch earlier. Units
-* of a quarter fitted the schematic without its wiring; the drawn wiring
-* delays the decision, so the units were made 1.5 times larger. Short
+* trim dac: units of a quarter of the m1 current into out2 while the switch
+* is on; a clear code bit adds its units and opens the switch earlier.
+* Units of an eighth left the zero-current code at 0 at the ss corners;
+* with units of a quarter the corners and draws fit in the 16 codes. Short
 * units keep ng light, so it settles within the window's lead
-xmu3 nu3 ng s1 vdd sg13_hv_pmos w=24u l=1u ng=8 as=4.35p ad=4.08p ps=35.3u pd=32.4u ; 8 units
+xmu3 nu3 ng s1 vdd sg13_hv_pmos w=16u l=1u ng=8 as=2.9p ad=2.72p ps=24.5u pd=21.6u ; 8 units
 xmd3 nv3 code3 nu3 vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmv3 out2 onb nv3 vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmu2 nu2 ng s1 vdd sg13_hv_pmos w=12u l=1u ng=4 as=2.31p ad=2.04p ps=19.1u pd=16.2u ; 4 units
+xmu2 nu2 ng s1 vdd sg13_hv_pmos w=8u l=1u ng=4 as=1.54p ad=1.36p ps=13.7u pd=10.8u ; 4 units
 xmd2 nv2 code2 nu2 vdd sg13_hv_pmos w=0.6u l=0.4u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 xmv2 out2 onb nv2 vdd sg13_hv_pmos w=0.6u l=0.4u as=0.2p ad=0.2p ps=1.88u pd=1.88u
-xmu1 nu1 ng s1 vdd sg13_hv_pmos w=6u l=1u ng=2 as=1.28p ad=1.02p ps=11.4u pd=7.4u ; 2 units
+xmu1 nu1 ng s1 vdd sg13_hv_pmos w=4u l=1u ng=2 as=0.86p ad=0.68p ps=8.3u pd=5.4u ; 2 units
 xmd1 nv1 code1 nu1 vdd sg13_hv_pmos w=0.4u l=0.4u as=0.14p ad=0.14p ps=1.48u pd=1.48u
 xmv1 out2 onb nv1 vdd sg13_hv_pmos w=0.4u l=0.4u as=0.14p ad=0.14p ps=1.48u pd=1.48u
-xmu0 nu0 ng s1 vdd sg13_hv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 1 unit, 3u/1u against m1's 4u/0.5u
+xmu0 nu0 ng s1 vdd sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 unit, 2u/1u against m1's 4u/0.5u
 xmd0 nv0 code0 nu0 vdd sg13_hv_pmos w=0.3u l=0.4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmv0 out2 onb nv0 vdd sg13_hv_pmos w=0.3u l=0.4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * decision: c high while the switch should conduct
-xia c out2 vdd vss path_inv wn=2u wp=1u ; strong nmos, trips early on a rising out2; sized for the drawn wiring on c
+xia c out2 vdd vss path_inv wn=1u wp=0.5u ; strong nmos, trips early on a rising out2
 
 * switch state: on = en & (c & !lock & vhigh | on & c | on & !md); md
 * rises a blanking time after closure, so a turn-off decision inside it is
 * held off, and sets the lockout
-xx1 x1 c setok en vdd vss path_nand3 wn=2.4u wp=1.2u ; c on the top input, nearest the output
+xx1 x1 c setok en vdd vss path_nand3 wn=1.2u wp=0.6u ; c on the top input, nearest the output
 xx2 x2 on mdb en vdd vss path_nand3 wn=0.5u wp=0.5u
-xx3 x3 on c en vdd vss path_nand3 wn=2u wp=1u
-xy on x1 x2 x3 vdd vss path_nand3 wn=3u wp=2u
+xx3 x3 on c en vdd vss path_nand3 wn=1u wp=0.5u
+xy on x1 x2 x3 vdd vss path_nand3 wn=1.5u wp=1.5u
 xlv held lockb vhigh vdd vss path_nand2 wn=0.3u wp=0.3u
 xso setok held vdd vss path_inv wn=0.3u wp=0.6u
 xan aon held onb vdd vss path_nand2 wn=0.3u wp=0.3u
-xob onb on vdd vss path_inv wn=3u wp=6u
-xmk1 mdx on vdd vss ibias path_inv_lim wp=0.6u units=16 ; 2 uA into mdx sets the blanking time
+xob onb on vdd vss path_inv wn=1.5u wp=3u
+xmk1 mdx on vdd vss ibias path_inv_lim wp=0.6u units=16 ; 1 uA into mdx sets the blanking time, about 3 ns
 xmk2 md mdx vdd vss path_inv wn=0.3u wp=0.3u
 xmk3 mdb md vdd vss path_inv wn=0.3u wp=0.6u
 

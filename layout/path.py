@@ -92,13 +92,13 @@ def sense_row():
         "y": lambda n: pmos(n, 2.0, 0.5, "vdd", "vdd", "vdd"),       # dummy
     }
     left = ["s1", "nu3", "s1", "nu2", "s1", "nu3", "s1", "nu1"]
-    row = [pmos("sense_x1", 3.0, 1.0, "vdd", "vdd", "vdd"), pmos("dac_left", 21.0, 1.0, "", "ng", "", 7, left)]
+    row = [pmos("sense_x1", 2.0, 1.0, "vdd", "vdd", "vdd"), pmos("dac_left", 14.0, 1.0, "", "ng", "", 7, left)]
     row += [Device("sense_tap1", "ntap1", 1.0, 1.0, s="vdd")]
     row += [half[key](f"sense_{key}1") for key in "ydcab"]
-    row += [pmos("dac_unit0", 3.0, 1.0, "nu0", "ng", "s1")]
+    row += [pmos("dac_unit0", 2.0, 1.0, "nu0", "ng", "s1")]
     row += [half[key](f"sense_{key}2") for key in "bacdy"]
     row += [Device("sense_tap2", "ntap1", 1.0, 1.0, s="vdd")]
-    row += [pmos("dac_right", 21.0, 1.0, "", "ng", "", 7, left[::-1]), pmos("sense_x2", 3.0, 1.0, "vdd", "vdd", "vdd")]
+    row += [pmos("dac_right", 14.0, 1.0, "", "ng", "", 7, left[::-1]), pmos("sense_x2", 2.0, 1.0, "vdd", "vdd", "vdd")]
     return row
 
 
@@ -117,7 +117,7 @@ class Group:
 
 
 def columns():
-    groups = [Group([nmos("xmb", 1.0, 2.0, "ibias", "ibias", "vss", 2), nmos("xmt1", 16.0, 2.0, "nt1", "ibias", "vss"),
+    groups = [Group([nmos("xmb", 2.0, 2.0, "ibias", "ibias", "vss", 4), nmos("xmt1", 16.0, 2.0, "nt1", "ibias", "vss"),
                     nmos("xmt1_2", 16.0, 2.0, "nt1", "ibias", "vss")], [])]
 
     # analog core: the mirror centred under the sense row, the devices on
@@ -134,12 +134,12 @@ def columns():
 
     # decision, state and driver between the core and the switch; blanking,
     # lockout and window beyond it
-    groups.append(inv("xia", "c", "out2", 2.0, 1.0))
-    groups.append(nand3("xx1", "x1", "c", "setok", "en", 2.4, 1.2))
-    groups.append(nand3("xx3", "x3", "on", "c", "en", 2.0, 1.0))
+    groups.append(inv("xia", "c", "out2", 1.0, 0.5))
+    groups.append(nand3("xx1", "x1", "c", "setok", "en", 1.2, 0.6))
+    groups.append(nand3("xx3", "x3", "on", "c", "en", 1.0, 0.5))
     groups.append(nand3("xx2", "x2", "on", "mdb", "en", 0.5, 0.5))
-    groups.append(nand3("xy", "on", "x1", "x2", "x3", 3.0, 2.0))
-    groups.append(inv("xob", "onb", "on", 3.0, 6.0))
+    groups.append(nand3("xy", "on", "x1", "x2", "x3", 1.5, 1.5))
+    groups.append(inv("xob", "onb", "on", 1.5, 3.0))
     groups.append(inv_lim("xmk1", "mdx", "on", wp=0.6, units=16))
     groups.append(inv("xmk2", "md", "mdx", 0.3, 0.3))
     groups.append(inv("xmk3", "mdb", "md", 0.3, 0.6))
