@@ -148,6 +148,12 @@ let measured = 0
 let timed = 0
 let stepped = 0
 let light_open = 0
+let zeros_off_band = 0
+let steps_off_band = 0
+let tons_off_band = 0
+let delays_off_band = 0
+let mid_placed = 0
+let mid_off_band = 0
 
 let section = 0
 foreach load heavy light
@@ -265,7 +271,11 @@ foreach load heavy light
     quit 1
   end
 
-  * input peak per half-cycle over the sweep
+  * input peak per half-cycle over the sweep. The mean must lie within 1%
+  * of vpk. The 3% band is judged on each code, and a figure is printed
+  * only if every code that sets it lies in the band: a code far from the
+  * zero-current code can lift the tank out of the band while the codes
+  * near the zero stay in it (ss_cold draw 9, code 0 at 2.270 V).
   let vd = v(vinp) - v(vinn)
   let peaks = vector(2*cycles)
   let k = 0
@@ -292,9 +302,19 @@ foreach load heavy light
     echo "cmp: mean input peak $&vin_pk V over the sweep is not within 1% of vpk = $&vpk V ($load load)"
     quit 1
   end
-  if abs(peak_low/vpk - 1) gt 0.03 | abs(peak_high/vpk - 1) gt 0.03
-    echo "cmp: input peaks from $&peak_low to $&peak_high V, not within 3% of vpk = $&vpk V ($load load)"
-    quit 1
+  let in_band = vector(17)
+  let k = 0
+  while k lt 17
+    let in_band[k] = 1
+    if k ge first & k le code_high
+      let peak_first = peaks[2*(code_high - k)]
+      let peak_second = peaks[2*(code_high - k) + 1]
+      let in_band[k] = (abs(peak_first/vpk - 1) le 0.03) & (abs(peak_second/vpk - 1) le 0.03)
+      if in_band[k] eq 0
+        echo "cmp: input peaks $&peak_first and $&peak_second V at code $&k are not within 3% of vpk = $&vpk V, so no figure set by this code is printed ($load load)"
+      end
+    end
+    let k = k + 1
   end
 
   * per code and side; code k runs in sweep cycle code_high - k, and 0.5 ns after
@@ -477,7 +497,7 @@ foreach load heavy light
     let k = k + 1
   end
 
-  echo "code threshold_a_mv threshold_b_mv after_a_mv after_b_mv delay_a_ns delay_b_ns ton_a_ns ton_b_ns peak_a_ma peak_b_ma slew_a_mv_ns slew_b_mv_ns margin_a_mv margin_b_mv input_peak_v valid counted ($load load)"
+  echo "code threshold_a_mv threshold_b_mv after_a_mv after_b_mv delay_a_ns delay_b_ns ton_a_ns ton_b_ns peak_a_ma peak_b_ma slew_a_mv_ns slew_b_mv_ns margin_a_mv margin_b_mv input_peak_v valid counted in_band ($load load)"
   let k = first
   while k le code_high
     let x1 = threshold_a[k]
@@ -497,7 +517,8 @@ foreach load heavy light
     let x15 = peaks[2*(code_high - k)]
     let x16 = valid[k]
     let x17 = counted[k]
-    echo "$&k $&x1 $&x2 $&x3 $&x4 $&x5 $&x6 $&x7 $&x8 $&x9 $&x10 $&x11 $&x12 $&x13 $&x14 $&x15 $&x16 $&x17"
+    let x18 = in_band[k]
+    echo "$&k $&x1 $&x2 $&x3 $&x4 $&x5 $&x6 $&x7 $&x8 $&x9 $&x10 $&x11 $&x12 $&x13 $&x14 $&x15 $&x16 $&x17 $&x18"
     let k = k + 1
   end
 
@@ -514,23 +535,28 @@ foreach load heavy light
   let delay_b_max = -1
   let pairs = 0
   let reversed = 0
+  let step_band = 1
+  let delay_band = 1
   let k = first
   while k le code_high
     if counted[k] gt 0
       let delay_a_max = max(delay_a_max, delay_a[k])
       let delay_b_max = max(delay_b_max, delay_b[k])
+      let delay_band = delay_band & in_band[k]
     end
     if k lt code_high
       if (counted[k] gt 0) & (counted[k+1] gt 0)
         let step_min = min(step_min, min(threshold_a[k] - threshold_a[k+1], threshold_b[k] - threshold_b[k+1]))
         let step_max = max(step_max, max(threshold_a[k] - threshold_a[k+1], threshold_b[k] - threshold_b[k+1]))
         let pairs = pairs + 1
+        let step_band = step_band & in_band[k] & in_band[k+1]
       end
       if (blanked[k] eq 0) & (topped[k] eq 0) & (blanked[k+1] eq 0) & (topped[k+1] gt 0)
         let bound = min(threshold_a[k] - threshold_a[k+1], threshold_b[k] - threshold_b[k+1])
         if bound lt -50
           let step_min = min(step_min, bound)
           let reversed = reversed + 1
+          let step_band = step_band & in_band[k] & in_band[k+1]
           let k1 = k + 1
           echo "cmp: code $&k1 decides on the top of its hump and code $&k does not, so the step from code $&k to $&k1 is at most $&bound mV"
         end
@@ -557,10 +583,12 @@ foreach load heavy light
   foreach side a b
     let after = after_{$side}
     let zero = -1
+    let zero_band = 1
     let k = first
     while k lt code_high
       if zero lt 0 & valid[k] gt 0 & valid[k+1] gt 0 & after[k] gt 0 & after[k+1] le 0
         let zero = k + after[k]/(after[k] - after[k+1])
+        let zero_band = in_band[k] & in_band[k+1]
       end
       let k = k + 1
     end
@@ -573,6 +601,7 @@ foreach load heavy light
       while k lt code_high
         if zero lt 0 & after[k] gt 0 & after[k+1] le 0
           let zero = k + after[k]/(after[k] - after[k+1])
+          let zero_band = in_band[k] & in_band[k+1]
         end
         let k = k + 1
       end
@@ -581,6 +610,7 @@ foreach load heavy light
         if after[code_high] gt 0
           let zero = code_high
         end
+        let zero_band = in_band[zero]
       end
       echo "cmp: path $side changes sign between no two valid codes at the $load load, so its zero-current code comes from every code run"
     end
@@ -589,23 +619,28 @@ foreach load heavy light
       let kept = max(lowest, min(highest, floor(zero)))
     end
     let zero_{$side} = zero
+    let zero_band_{$side} = zero_band
     let kept_{$side} = kept
+    let kept_band_{$side} = in_band[kept]
     let peak_{$side} = current_{$side}[kept]
     let slew_kept_{$side} = slew_{$side}[kept]
   end
 
   let zero_min = min(zero_a, zero_b)
   let zero_max = max(zero_a, zero_b)
+  let zeros_band = zero_band_a & zero_band_b
   let mid = -1
-  if first eq 0
+  if first eq 0 & in_band[0] gt 0
     let mid = max(abs(threshold_a[0]), abs(threshold_b[0]))
   end
   let ton_min = 1e6
   let ton_max = -1e6
+  let ton_band = 1
   let k = first
   while k le code_high
     let ton_min = min(ton_min, min(ton_a[k], ton_b[k]))
     let ton_max = max(ton_max, max(ton_a[k], ton_b[k]))
+    let ton_band = ton_band & in_band[k]
     let k = k + 1
   end
   let rail_v = -1
@@ -624,42 +659,67 @@ foreach load heavy light
   echo "vin_pk_max_v_$load = $&peak_high"
   echo "rail_v_$load = $&rail_v"
   echo "emf_ratio_$load = $&emf_ratio"
-  if first eq 0
+  if mid ge 0
     echo "threshold_mid_mv_$load = $&mid"
   end
-  echo "ton_error_min_ns_$load = $&ton_min"
-  echo "ton_error_max_ns_$load = $&ton_max"
+  if first eq 0 & in_band[0] eq 0
+    set load_mid_off = 1
+  else
+    set load_mid_off = 0
+  end
+  if ton_band gt 0
+    echo "ton_error_min_ns_$load = $&ton_min"
+    echo "ton_error_max_ns_$load = $&ton_max"
+  else
+    echo "cmp: a code at the $load load lies outside the band, so its closure figures are not measured"
+  end
   echo "blanked_codes_$load = $&blanked_codes"
   echo "topped_codes_$load = $&topped_codes"
   echo "valid_codes_$load = $&valid_codes"
   echo "counted_codes_$load = $&counted_codes"
   if valid_codes gt 0
-    echo "code_zero_a_$load = $&zero_a"
-    echo "code_zero_b_$load = $&zero_b"
-    echo "code_kept_a_$load = $&kept_a"
-    echo "code_kept_b_$load = $&kept_b"
-    echo "peak_a_ma_$load = $&peak_a"
-    echo "peak_b_ma_$load = $&peak_b"
-    echo "slew_a_mv_ns_$load = $&slew_kept_a"
-    echo "slew_b_mv_ns_$load = $&slew_kept_b"
+    if zero_band_a gt 0
+      echo "code_zero_a_$load = $&zero_a"
+    end
+    if zero_band_b gt 0
+      echo "code_zero_b_$load = $&zero_b"
+    end
+    if kept_band_a gt 0
+      echo "code_kept_a_$load = $&kept_a"
+      echo "peak_a_ma_$load = $&peak_a"
+      echo "slew_a_mv_ns_$load = $&slew_kept_a"
+    end
+    if kept_band_b gt 0
+      echo "code_kept_b_$load = $&kept_b"
+      echo "peak_b_ma_$load = $&peak_b"
+      echo "slew_b_mv_ns_$load = $&slew_kept_b"
+    end
   else
     echo "cmp: every code at the $load load decides inside the blanking time or follows such a code or a code decided on the top of its hump, so its zero-current code and hump are not measured"
   end
   if counted_codes gt 0
-    echo "delay_a_ns_$load = $&delay_a_max"
-    echo "delay_b_ns_$load = $&delay_b_max"
+    if delay_band gt 0
+      echo "delay_a_ns_$load = $&delay_a_max"
+      echo "delay_b_ns_$load = $&delay_b_max"
+    else
+      echo "cmp: a counted code at the $load load lies outside the band, so its driver delay is not measured"
+    end
   else
     echo "cmp: no code at the $load load is counted, so its driver delay is not measured"
   end
-  if pairs gt 0
-    echo "step_min_mv_$load = $&step_min"
-    echo "step_max_mv_$load = $&step_max"
+  if step_band eq 0
+    echo "cmp: a code of the step at the $load load lies outside the band, so its step is not measured"
   else
-    if reversed gt 0
+    if pairs gt 0
       echo "step_min_mv_$load = $&step_min"
-      echo "cmp: no two adjacent codes at the $load load are counted, so its largest step is not measured"
+      echo "step_max_mv_$load = $&step_max"
     else
-      echo "cmp: no two adjacent codes at the $load load are counted, so its step is not measured"
+      if reversed gt 0
+        echo "step_min_mv_$load = $&step_min"
+        echo "cmp: no two adjacent codes at the $load load are counted, so its largest step is not measured"
+      else
+        echo "cmp: no two adjacent codes at the $load load are counted, so its step is not measured"
+      end
     end
   end
   if valid_codes gt 0
@@ -667,15 +727,35 @@ foreach load heavy light
   else
     set load_measured = 0
   end
-  if counted_codes gt 0
+  if valid_codes gt 0 & zeros_band eq 0
+    set load_zeros_off = 1
+  else
+    set load_zeros_off = 0
+  end
+  if counted_codes gt 0 & delay_band gt 0
     set load_timed = 1
   else
     set load_timed = 0
   end
-  if pairs gt 0 | reversed gt 0
+  if counted_codes gt 0 & delay_band eq 0
+    set load_delay_off = 1
+  else
+    set load_delay_off = 0
+  end
+  if (pairs gt 0 | reversed gt 0) & step_band gt 0
     set load_stepped = 1
   else
     set load_stepped = 0
+  end
+  if step_band eq 0
+    set load_step_off = 1
+  else
+    set load_step_off = 0
+  end
+  if ton_band eq 0
+    set load_ton_off = 1
+  else
+    set load_ton_off = 0
   end
 
   setplot const
@@ -687,37 +767,63 @@ foreach load heavy light
       let light_top = min(15, floor({$runplot}.zero_max) + 8)
     end
   end
+  if $load_zeros_off gt 0
+    let zeros_off_band = 1
+  end
   if $load_timed gt 0
     let all_delay = max(all_delay, max({$runplot}.delay_a_max, {$runplot}.delay_b_max))
     let timed = timed + 1
+  end
+  if $load_delay_off gt 0
+    let delays_off_band = 1
   end
   if $load_stepped gt 0
     let all_step_min = min(all_step_min, {$runplot}.step_min)
     let all_step_max = max(all_step_max, {$runplot}.step_max)
     let stepped = stepped + 1
   end
-  let all_mid = max(all_mid, {$runplot}.mid)
-  let all_ton_min = min(all_ton_min, {$runplot}.ton_min)
-  if section eq 0
-    let heavy_ton_max = {$runplot}.ton_max
+  if $load_step_off gt 0
+    let steps_off_band = 1
+  end
+  let mid_here = {$runplot}.mid
+  if mid_here ge 0
+    let all_mid = max(all_mid, mid_here)
+    let mid_placed = 1
+  end
+  if $load_mid_off gt 0
+    let mid_off_band = 1
+  end
+  if $load_ton_off gt 0
+    let tons_off_band = 1
+  else
+    let all_ton_min = min(all_ton_min, {$runplot}.ton_min)
+    if section eq 0
+      let heavy_ton_max = {$runplot}.ton_max
+    end
   end
   let section = section + 1
   setplot $runplot
 end
 
 setplot const
-echo "ton_error_max_ns = $&heavy_ton_max"
+if heavy_ton_max gt -1e5
+  echo "ton_error_max_ns = $&heavy_ton_max"
+end
 * the step over the loads measured (the 18 kOhm sweep alone when the
 * 180 kOhm one failed)
-if stepped gt 0
-  echo "step_min_mv = $&all_step_min"
-  if all_step_max gt -1e5
-    echo "step_max_mv = $&all_step_max"
-  else
-    echo "cmp: no two adjacent codes are counted at the loads measured, so step_max_mv is not printed"
-  end
+if steps_off_band gt 0
+  echo "cmp: a code of the step lies outside the band, so step_min_mv and step_max_mv are not printed"
 else
-  echo "cmp: no two adjacent codes are counted at the loads measured, so step_min_mv and step_max_mv are not printed"
+  if stepped gt 0
+    echo "step_min_mv = $&all_step_min"
+    if all_step_max gt -1e5
+      echo "step_max_mv = $&all_step_max"
+    else
+      echo "cmp: no two adjacent codes are counted at the loads measured, so step_max_mv is not printed"
+    end
+  else
+    echo "cmp: no two adjacent codes are counted at the loads measured, so step_min_mv and step_max_mv are not printed"
+  end
 end
 if light_open gt 0
   * only the 18 kOhm sweep was measured: the figures defined over both
@@ -726,18 +832,34 @@ if light_open gt 0
   shell sh $ROOT/benches/cpu_time.sh
   quit 0
 end
-echo "threshold_mid_mv = $&all_mid"
-echo "ton_error_min_ns = $&all_ton_min"
+if mid_placed gt 0 & mid_off_band eq 0
+  echo "threshold_mid_mv = $&all_mid"
+else
+  echo "cmp: code 0 lies outside the band, so threshold_mid_mv is not printed"
+end
+if tons_off_band gt 0
+  echo "cmp: a code lies outside the band, so ton_error_min_ns is not printed"
+else
+  echo "ton_error_min_ns = $&all_ton_min"
+end
 if measured lt 1
   echo "cmp: at no load does a code decide outside the blanking time and follow such a code"
   quit 1
 end
-echo "code_zero_min = $&all_zero_min"
-echo "code_zero_max = $&all_zero_max"
-if timed gt 0
-  echo "driver_delay_ns = $&all_delay"
+if zeros_off_band gt 0
+  echo "cmp: a code that sets a zero-current code lies outside the band, so code_zero_min and code_zero_max are not printed"
 else
-  echo "cmp: no code is timed at either load, so driver_delay_ns is not printed"
+  echo "code_zero_min = $&all_zero_min"
+  echo "code_zero_max = $&all_zero_max"
+end
+if delays_off_band gt 0
+  echo "cmp: a counted code lies outside the band, so driver_delay_ns is not printed"
+else
+  if timed gt 0
+    echo "driver_delay_ns = $&all_delay"
+  else
+    echo "cmp: no code is timed at either load, so driver_delay_ns is not printed"
+  end
 end
 shell sh $ROOT/benches/cpu_time.sh
 .endc

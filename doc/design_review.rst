@@ -288,3 +288,79 @@ the current netlist named in the README's results; a row still open stands in
        offset rides on the reference current in a kit resistor. Currents
        from vref over a kit resistor are not built.
      - locked rows trim_range_low and trim_range_high at ss_cold and ss_hot.
+
+Findings of the review of the corners-and-mismatch landing
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The turn-off error read 0.0 ns for every opening between the coil
+       current's reversal and the switch current's zero; at tt the kept
+       code opened the switch with 42 % of its peak current still flowing.
+     - serious
+     - ``toff_error_ns`` is measured on the switch current itself: an
+       early opening reads minus the current at the opening over its slope
+       in the last nanosecond, a late one the time since the current's
+       zero. rect prints the current at the opening in uA and as a share
+       of the peak. Moving the latch's sampling instant is not decided yet.
+     - ``tests/test_rectmeasure.py`` (both signs, a factor of 2 in the
+       slope, both orders, a missing trace); ``rect`` at four corners.
+   * - 23
+     - The ref bench compared the reference with a nodeset copy of itself,
+       so a wrong operating point or a start-up leg left partly on read
+       started.
+     - serious
+     - iref is checked against Vt ln 8 over the kit resistor at the corner
+       within 1.05 to 1.20 of it, and the start-up leg's current must be
+       under 1 % of iref at the end of the ramp.
+     - ``ref`` at four corners (locked row reference_self_start); the
+       startup_leg_open fault.
+   * - 24
+     - vref spreads by 19 to 29 mV over mismatch, so vlogic leaves its
+       window in 25 of 48 draws.
+     - serious
+     - Not repaired here; the logic supply is redesigned after the
+       specification is built.
+     - supply_draws_low and supply_draws_high (pending).
+   * - 25
+     - The logic supply's phase margin holds only with its divider's bn on
+       vlogic.
+     - serious
+     - To be repaired when the logic supply is drawn.
+     - ``supply`` bench.
+   * - 26
+     - The dac fault gave no value at ff_hot, and once the path is drawn a
+       patch of its schematic alone changes nothing that is extracted.
+     - serious
+     - The fault patches ``ip/path.spice`` and ``layout/path.py`` together,
+       is rebuilt by ``make layout`` and is aimed at the turnoff testbench
+       of the drawn path.
+     - ``faults`` of ``signoff/path.toml``.
+   * - 27
+     - The cmp bench voided a whole draw when a code far from the
+       zero-current code lifted the input out of its band (ss_cold draw 9).
+     - serious
+     - The band is judged on the codes that set each figure.
+     - trim_range_low and trim_range_high over 48 draws.
+   * - 28
+     - The search started 2.2 to 4.4 us after the rail was within 3 %, and
+       start-up ended at up to 11.46 us.
+     - serious
+     - Settling count of 40 cycles in place of 64; rect prints
+       t_rail_band_us beside t_search_us.
+     - locked row startup; ``rect`` at four corners.
+   * - 29
+     - Whole-circuit runs stopped with the NaN time step inside the input
+       range.
+     - serious
+     - A target runs rect at 2.0 and 2.8 V peak at the four corners with
+       the drawn paths extracted.
+     - ``make inputrange``, recorded in ``doc/inputrange.rst``.
