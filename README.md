@@ -17,35 +17,57 @@ Kaolect is a self-calibrating full-wave active rectifier for IHP SG13G2, built o
 
 ## Results
 
-Every figure below comes from the schematic. No block is drawn yet, and the behavioural model does not exist yet. Rows that are not met stand in `signoff/pending` with their best figure.
+The whole circuit is simulated with the path's schematic. The path is drawn (`layout/path.py`) and signed off on its own configuration, `signoff/path.toml`, whose figures come from its extracted layout, but that extraction opens the switch too late to serve the whole circuit yet (below, and the note on the drawn path's late opening). Every whole-circuit figure therefore comes from the schematic, and the schematic of the path carries no estimated wire loads, because it is also the reference that the layout is compared with. The behavioural model does not exist yet. Rows that are not met stand in `signoff/pending` with their best figure.
 
 ### Whole circuit
 
-The whole circuit (`rect`, 2.2 V peak, 18 kOhm, start-up search in co-simulation, last 2 us of 14.5 us) at the four locked corners, from `signoff sim signoff/kaolect.toml rect --corner tt,ss_cold,ss_hot,ff_hot` on this tree, which runs the same decks as the sign-off run and measures them with `benches/rect_post.py`.
+The whole circuit (`rect`, 2.2 V peak, 18 kOhm, start-up search in co-simulation, last 2 us of 14.5 us) from `signoff sim signoff/kaolect.toml rect --corner CORNER --at vpk=2.2 -j 1` on commit c6cd17a, one corner a run, which runs the same decks as the sign-off run and measures them with `benches/rect_post.py`. At ss_cold the run stopped with a time step too small at 8.83 us, during the search, so that column is empty here (the sign-off run's own figures are in its report).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| PCE (`pce_pct`) | 70.88 % | 72.23 % | 69.23 % | 68.95 % | at least 65 % on the extracted paths (pce) |
-| Rail (`vrail_v`) | 2.041 V | 2.037 V | 2.002 V | 2.043 V | at least 1.8 V |
-| Input peak (`vin_pk_v`) | 2.200 V | 2.202 V | 2.202 V | 2.199 V | within 1 % of 2.2 V |
-| Reverse charge (`qrev_pct`) | 0.000 % | 0.000 % | 0.000 % | 0.000 % | at most 5 % |
-| Start-up and search done (`t_ready_us`) | 10.42 us | 11.46 us | 10.87 us | 9.82 us | at most 12 us |
-| Reference within 10 % (`t_ref_us`) | 2.30 us | 2.38 us | 2.05 us | 1.70 us | at most 12 us |
-| Reset held with vlogic in range (`reset_hold_ns`) | 290 ns | 863 ns | 1102 ns | 676 ns | at least 147 ns |
-| Overhead current (`i_overhead_ua`) | 28.9 uA | 26.0 uA | 28.1 uA | 33.1 uA | at most 24 uA at tt (not met) |
-| Codes kept, a and b | 8, 8 | 6, 6 | 6, 6 | 10, 10 | printed |
-| Closures in a half-cycle, most and least | 1, 1 | 1, 1 | 1, 1 | 1, 1 | exactly 1 |
-| Turn-off error (`toff_error_ns`) | 0.0 ns | 0.0 ns | 0.0 ns | 0.0 ns | printed |
-| Peak switch current, a and b | 1.073, 1.076 mA | 1.045, 1.048 mA | 1.004, 1.006 mA | 1.062, 1.066 mA | printed |
-| Turn-off slew, a and b | 25.4, 25.7 mV/ns | 31.4, 31.6 mV/ns | 31.5, 31.7 mV/ns | 25.7, 25.8 mV/ns | printed |
-| Start field over final field (`field_ratio`) | 0.998 | 1.012 | 1.011 | 0.997 | within 3 % |
-| CPU time (`cpu_s`) | 1716 s | 1802 s | 1710 s | 1719 s | 15 minutes planned (not met) |
+| PCE (`pce_pct`) | 72.10 % | stopped | 70.25 % | 69.63 % | at least 65 % on the extracted paths (pce) |
+| Rail (`vrail_v`) | 2.037 V | stopped | 1.999 V | 2.036 V | at least 1.8 V |
+| Input peak (`vin_pk_v`) | 2.200 V | stopped | 2.202 V | 2.199 V | within 1 % of 2.2 V |
+| Reverse charge (`qrev_pct`) | 0.000 % | stopped | 0.000 % | 0.000 % | at most 5 % |
+| Start-up and search done (`t_ready_us`) | 8.65 us | stopped | 9.18 us | 8.12 us | at most 12 us |
+| Rail within 3 % of its final value (`t_rail_band_us`) and search start (`t_search_us`) | 5.53, 6.29 us | stopped | 4.10, 6.82 us | 2.57, 5.76 us | search after the rail |
+| Reference within 10 % (`t_ref_us`) | 2.31 us | stopped | 2.06 us | 1.77 us | at most 12 us |
+| Reset held with vlogic in range (`reset_hold_ns`) | 304 ns | stopped | 1133 ns | 800 ns | at least 147 ns |
+| Overhead current (`i_overhead_ua`) | 27.3 uA | stopped | 26.6 uA | 31.6 uA | at most 24 uA at tt (not met) |
+| Codes kept, a and b | 6, 6 | stopped | 4, 4 | 8, 8 | printed |
+| Closures in a half-cycle, most and least | 1, 1 | stopped | 1, 1 | 1, 1 | exactly 1 |
+| Threshold after trim (`toff_error_ns`) | -1.66 ns | stopped | -1.31 ns | -2.21 ns | printed |
+| Current at the opening (`i_open_pct`, and a, b in uA) | 31.4 % (356, 354) | stopped | 26.1 % (274, 272) | 38.4 % (442, 439) | printed |
+| Peak switch current, a and b | 1.133, 1.137 mA | stopped | 1.050, 1.052 mA | 1.149, 1.153 mA | printed |
+| Turn-off slew, a and b | 27.9, 28.0 mV/ns | stopped | 33.4, 33.6 mV/ns | 23.7, 23.9 mV/ns | printed |
+| Start field over final field (`field_ratio`) | 1.003 | stopped | 1.019 | 0.998 | within 3 % |
+| CPU time (`cpu_s`) | 1575 s | stopped | 1546 s | 1591 s | 15 minutes planned (not met) |
 
-A turn-off error of 0.0 ns means that the switch opened after the coil current had reversed and before the switch current crossed zero. The search ends in the middle of the trim range at every corner (codes 6 to 10). At 2.8 V peak every run of the same command stopped with a time step too small, at 4.79 us (tt), 6.00 us (ss_cold), 8.46 us (ss_hot) and 7.55 us (ff_hot), so pce_2v8_stretch has no figure; the previous path design (commit c67ae55) ran through at tt and ss_hot with 65.84 and 67.02 %. Outside the configuration, the ss_hot 2.8 V deck with a 0.3 ns largest step ran through with 69.80 % (codes 7 and 7), while the tt deck so run stopped at 9.52 us (note on the whole-circuit time-step stops). The runs were made with other simulations on the machine, up to 23 at once on its 8 cores.
+The threshold after trim is the turn-off error measured on the switch current: minus the current at the opening over its slope in the last nanosecond before the gate edge, so a negative figure is an early opening. The search keeps a code that opens the switch with about a third of its peak current still flowing, 1.3 to 2.2 ns before its zero, because the latch judges the switch node after the opening, when it falls faster; whether to move its sampling instant is not decided. The settling count is 40 cycles, so the search starts after the rail is within 3 % of its final value at every corner and start-up ends by 9.2 us.
+
+### Drawn path
+
+`make layout` runs `layout/path.py` in KLayout's batch mode, which places the path of `ip/path.spice` from the kit's PCells (nmosHV, pmosHV, rppd, ptap1, ntap1) and writes `build/gds/path.gds` and `doc/path_layout.png`, and then `layout/rules.py`, the project's own measurement of LU.b and of the space beside wide lines. The nmos devices stand in one row and the pmos devices in one row above it, each with horizontal Metal3 tracks on both sides and Metal2 risers from every strip and gate contact. The sensing pair and its copies (m1, m2, mp3 and mp3o in halves, ABBA) stand about the DAC's one-unit source, with the other DAC units in two seven-finger PCells mirrored about it and dummies at both ends; the NMOS mirror is one twelve-finger PCell whose drain strips are shared (a a b c c c c c c b a a) with a dummy at each end. Logic pairs share a poly column, with their drains strapped across. The switch has 20 fingers of 2.75 um, each strip with a via column and a 0.5 um Metal2 strap, in its own NWell tied to vout, and vin and vout run on 1 um Metal3.
+
+From `signoff run signoff/path.toml` on commit 636b1aa (extracted layout unless marked):
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| DRC errors, LVS | 0, match | | | | zero, match |
+| Area (`path.area_um2`) | 12180 um2 | | | | printed |
+| Zero-current code of the path alone (`code_zero`) | 0 | 0 | 0 | 0 | 1 to 14 (not met) |
+| Switch voltage at the opening at code 0, extracted | -252.6 mV | -341.3 mV | -498.3 mV | -191.1 mV | printed |
+| The same on the schematic (`--schematic`) | 2.1 mV | -48.2 mV | -76.8 mV | 28.6 mV | printed |
+| Smallest step (`step_min_mv`) | 17.8 mV | 16.8 mV | 18.9 mV | 17.1 mV | above 0 (path_dac_monotone) |
+| CPU time of turnoff (`cpu_s`) | 53 s | 53 s | 49 s | 53 s | printed |
+
+`python3 layout/rules.py build/gds/path.gds --metals Metal1,Metal2,Metal3` on the same layout prints an LU.b worst distance of 17.6 um (margin 2.4 um) and a space of 0.280 um beside the switch's 0.5 um Metal2 straps (margin 0.040 um against 0.24 um); no wide line on Metal1 or Metal3 has a neighbour within reach of its rule. The kit's own deck does not flag two wide lines too close to each other or a notch in one, which the project's measurement does (its tests).
+
+The extracted path opens its switch far too late: the wiring adds 24 fF to out2, 22 fF to cmp, 30 fF to ng and 27 to 38 fF to on and onb, where the schematic was sized for a few femtofarads. One whole-circuit run with an earlier drawn version (commit 5ceecc1, `signoff sim` of the whole-circuit configuration with the path's layout key, tt) gave 54.22 % PCE, 55.8 uA of overhead and codes 0 and 0. The attempts and the sensitivity of each net are in the note on the drawn path's late opening. The path alone also sits 4 to 5 codes below the whole circuit, because its locked corners hold its rail at 1.8 V (note on the path alone below the trim range).
 
 ### Current budget
 
-From the tt deck of the run above, repeated by ngspice with a 0 V sense source on each block's supply and averaged over the last 2 us (the same PCE, rail and codes as that run, 1628 s of CPU).
+From the tt rect deck of commit 8f8086a, the path's schematic before it was drawn, with its estimated wire loads, repeated by ngspice with a 0 V sense source on each block's supply and averaged over the last 2 us (70.88 % PCE, codes 8 and 8, 1628 s of CPU). It was not repeated on the present netlist, whose overhead at tt is 27.3 uA.
 
 | Block | Current |
 |---|---|
@@ -64,7 +86,7 @@ In the path testbench (`make pathbench`, tt, code 7, both paths at fixed codes o
 
 ### Mismatch in the whole circuit
 
-`make mismatch` runs rect with four fixed-seed mismatch draws at tt and at ss_hot. Seven of the eight draws calibrate, keeping codes 5 to 9, with PCE from 68.36 to 70.96 % and no reverse charge. The first tt draw stopped with a time step too small at 2.87 us, during start-up; its deck run again with the testbench's xtrtol at 5 calibrated with codes 8 and 8 and 70.49 %. Two draws finish their search after 12 us (12.04 and 12.57 us), and in tt draw 3 the reset was released while vlogic was still under 1.08 V. The runs and their figures are in `doc/mismatch.rst`.
+`make mismatch` runs rect with four fixed-seed mismatch draws at tt and at ss_hot. On the netlist of commit 787fe14 (the path before it was drawn; not rerun since), seven of the eight draws calibrate, keeping codes 5 to 9, with PCE from 68.36 to 70.96 % and no reverse charge. The first tt draw stopped with a time step too small at 2.87 us, during start-up; its deck run again with the testbench's xtrtol at 5 calibrated with codes 8 and 8 and 70.49 %. Two draws finish their search after 12 us (12.04 and 12.57 us), and in tt draw 3 the reset was released while vlogic was still under 1.08 V. The runs and their figures are in `doc/mismatch.rst`.
 
 ### Block testbenches
 
@@ -74,7 +96,8 @@ Each from `signoff sim signoff/kaolect.toml BENCH --corner tt --samples 0`.
 |---|---|---|---|
 | vlogic over rail ramps and load steps (`vlogic_min_v`, `vlogic_max_v`) | 1.141 to 1.259 V | 1.08 to 1.32 V | supply |
 | Regulator phase margin (`phase_margin_deg`) | 76.1 deg | at least 45 deg | supply |
-| Reference current and vref (`iref_ua`, `vref_v`) | 0.124 uA, 0.602 V | started = 1 | ref |
+| Reference current against its own equation, Vt ln 8 over the kit resistor (`iref_ua`, `iref_expected_ua`, `iref_ratio`) | 0.1235 uA, 0.1099 uA, 1.124 (ss_cold 1.121, ss_hot 1.111, ff_hot 1.131) | ratio 1.05 to 1.20 (started = 1) | ref |
+| Start-up leg current at the end of the ramp | 9.7e-15 A at tt, 1.9e-12 A at ff_hot | under 1 % of iref | ref |
 | Power-on release, rising and falling (`rise_v`, `fall_v`) | 1.492 V, 1.405 V | at most 1.6 V, at least 1.35 V | por |
 | Latch offset and decision time (`offset_mv`, `decision_ns`) | 0.44 mV, 2.67 ns | printed | latch |
 | Latch current while strobing (`i_strobing_ua`) | 2.79 uA | printed | latch |
@@ -115,14 +138,14 @@ The zero-current codes of the 47 draws that give a figure lie between 4.1 and 12
 
 ## Set-up and use
 
-The two commands below do the whole set-up on a fresh Debian machine that has the tools of this workplace (ngspice 45 with Verilator's `vlnggen`, the IHP SG13G2 kit under `PDK_ROOT`, and the `signoff` command). The first runs the main job, the whole circuit at typical with the start-up search in co-simulation. The second runs the tests, which is the command that `.ci/run` calls.
+The two commands below do the whole set-up on a fresh Debian machine that has the tools of this workplace (ngspice 45 with Verilator's `vlnggen`, KLayout, Magic and Netgen, the IHP SG13G2 kit under `PDK_ROOT`, and the `signoff` command). The first runs the main job, the whole circuit at typical with the start-up search in co-simulation. The second runs the tests, which is the command that `.ci/run` calls.
 
 ```
 python3 -m pip install -r requirements.txt && make rect
 python3 -m pip install -r requirements.txt && make check
 ```
 
-`make check` builds the search logic into `build/kaolect_cal_cosim.so`, runs the unit tests of the measurement code, and then runs `signoff run` on every configuration in `signoff/`. The project needs the `signoff` tool. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
+`make check` builds the search logic into `build/kaolect_cal_cosim.so`, draws the path into `build/gds/path.gds` with KLayout (`make layout`, which also runs the project's own LU.b and wide-metal measurement), runs the unit tests of the measurement code, and then runs `signoff run` on every configuration in `signoff/`: `kaolect.toml` for the whole circuit and `path.toml` for the drawn path (DRC, LVS, extraction and its turnoff testbench). The project needs the `signoff` tool. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
 ## Ports
 
@@ -149,7 +172,7 @@ The search logic (`rtl/kaolect_cal.sv`) sits outside the analog top level and co
 |---|---|---|
 | kaolect | `ip/kaolect.spice` | top level |
 | rect_nmos | `ip/rect_nmos.spice` | cross-coupled NMOS pair |
-| path | `ip/path.spice` | PMOS switch, window-biased common-gate comparator with a switched source resistor for the turn-on offset, 4-bit current DAC, minimum on-time, lockout latch, break-before-make driver |
+| path | `ip/path.spice`, drawn by `layout/path.py` | PMOS switch, window-biased common-gate comparator with a switched source resistor for the turn-on offset, 4-bit current DAC, minimum on-time, lockout latch, break-before-make driver |
 | bias_ref | `ip/bias_ref.spice` | beta multiplier on rppd with its start-up leg, bias outputs, vref and ready |
 | por | `ip/por.spice` | rail detector on an rhigh divider with hysteresis, released only after vlogic is up |
 | latch | `ip/latch.spice` | side select, strobe from the selected turn-off edge, StrongARM latch and hold |
@@ -171,5 +194,6 @@ The search logic (`rtl/kaolect_cal.sv`) sits outside the analog top level and co
 | por | `benches/por.sp` | the power-on reset on slow rail ramps both ways |
 | shift | `benches/shift.sp` | the level shifters at the lowest vlogic and the clock slicer, running and stopped |
 | latch | `benches/latch.sp` | latch decisions of both signs on both sides, its offset, decision time and current |
+| turnoff | `benches/turnoff.sp` | the drawn path alone on the coil hump at each corner, its rail at 1.8 V through 100 ohm, codes 0 to 15: the zero-current code and the threshold at every code (`signoff/path.toml`) |
 
 Design notes on failures met during the design, with their causes and fixes, are in `doc/`, and the findings of the design review with the runs that cover them are in `doc/design_review.rst`. `tools/osdi_nan_probe.c` (`make nanprobe`, outside CI) is a diagnostic library that, preloaded into ngspice, reports the first compiled-model evaluation that turns finite node voltages into NaN; the note on the whole-circuit time-step stops says how it was used.
