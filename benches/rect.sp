@@ -57,7 +57,9 @@ xcal vlogic 0 clk rst_n reversed code_a3 code_a2 code_a1 code_a0
 .save v(vinp) v(vinn) v(rail) v(trim) v(peak) v(vlogic) v(done) v(rst_n) v(sample_en)
 + v(xdut.xref.nres) i(vip) i(vin) i(vso) i(vsd) i(vcoil) v(xdut.xpa.gate) v(xdut.xpb.gate)
 + v(code_a3) v(code_a2) v(code_a1) v(code_a0) v(code_b3) v(code_b2) v(code_b1) v(code_b0)
-.tran 0.1n {tstop} 0 0.45n uic
+* largest step 0.3 ns: at 0.45 ns the ss_cold run stops with a NaN iterate
+* during the search (note on the whole-circuit time-step stops)
+.tran 0.1n {tstop} 0 0.3n uic
 
 .control
 set xtrtol=7

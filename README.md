@@ -21,29 +21,29 @@ The whole circuit is simulated with the path's schematic. The path is drawn (`la
 
 ### Whole circuit
 
-The whole circuit (`rect`, 2.2 V peak, 18 kOhm, start-up search in co-simulation, last 2 us of 14.5 us) from `signoff sim signoff/kaolect.toml rect --corner CORNER --at vpk=2.2 -j 1` on commit c6cd17a, one corner a run, which runs the same decks as the sign-off run and measures them with `benches/rect_post.py`. At ss_cold the run stopped with a time step too small at 8.83 us, during the search, so that column is empty here (the sign-off run's own figures are in its report).
+The whole circuit (`rect`, 2.2 V peak, 18 kOhm, start-up search in co-simulation, last 2 us of 14.5 us) from `signoff sim` of the whole-circuit configuration with the testbench's largest step at 0.3 ns (commit 636b1aa with that step, one corner a run, `--at vpk=2.2 -j 1`), which runs the same decks as the sign-off run of the next commit and measures them with `benches/rect_post.py`. With the 0.45 ns step of earlier commits the ss_cold run stopped with a time step too small at 8.83 us, and the three other corners gave the same figures within 0.05 points of PCE.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| PCE (`pce_pct`) | 72.10 % | stopped | 70.25 % | 69.63 % | at least 65 % on the extracted paths (pce) |
-| Rail (`vrail_v`) | 2.037 V | stopped | 1.999 V | 2.036 V | at least 1.8 V |
-| Input peak (`vin_pk_v`) | 2.200 V | stopped | 2.202 V | 2.199 V | within 1 % of 2.2 V |
-| Reverse charge (`qrev_pct`) | 0.000 % | stopped | 0.000 % | 0.000 % | at most 5 % |
-| Start-up and search done (`t_ready_us`) | 8.65 us | stopped | 9.18 us | 8.12 us | at most 12 us |
-| Rail within 3 % of its final value (`t_rail_band_us`) and search start (`t_search_us`) | 5.53, 6.29 us | stopped | 4.10, 6.82 us | 2.57, 5.76 us | search after the rail |
-| Reference within 10 % (`t_ref_us`) | 2.31 us | stopped | 2.06 us | 1.77 us | at most 12 us |
-| Reset held with vlogic in range (`reset_hold_ns`) | 304 ns | stopped | 1133 ns | 800 ns | at least 147 ns |
-| Overhead current (`i_overhead_ua`) | 27.3 uA | stopped | 26.6 uA | 31.6 uA | at most 24 uA at tt (not met) |
-| Codes kept, a and b | 6, 6 | stopped | 4, 4 | 8, 8 | printed |
-| Closures in a half-cycle, most and least | 1, 1 | stopped | 1, 1 | 1, 1 | exactly 1 |
-| Threshold after trim (`toff_error_ns`) | -1.66 ns | stopped | -1.31 ns | -2.21 ns | printed |
-| Current at the opening (`i_open_pct`, and a, b in uA) | 31.4 % (356, 354) | stopped | 26.1 % (274, 272) | 38.4 % (442, 439) | printed |
-| Peak switch current, a and b | 1.133, 1.137 mA | stopped | 1.050, 1.052 mA | 1.149, 1.153 mA | printed |
-| Turn-off slew, a and b | 27.9, 28.0 mV/ns | stopped | 33.4, 33.6 mV/ns | 23.7, 23.9 mV/ns | printed |
-| Start field over final field (`field_ratio`) | 1.003 | stopped | 1.019 | 0.998 | within 3 % |
-| CPU time (`cpu_s`) | 1575 s | stopped | 1546 s | 1591 s | 15 minutes planned (not met) |
+| PCE (`pce_pct`) | 72.14 % | 73.63 % | 70.26 % | 69.68 % | at least 65 % on the extracted paths (pce) |
+| Rail (`vrail_v`) | 2.038 V | 2.034 V | 1.999 V | 2.036 V | at least 1.8 V |
+| Input peak (`vin_pk_v`) | 2.201 V | 2.203 V | 2.202 V | 2.200 V | within 1 % of 2.2 V |
+| Reverse charge (`qrev_pct`) | 0.000 % | 0.000 % | 0.000 % | 0.000 % | at most 5 % |
+| Start-up and search done (`t_ready_us`) | 8.65 us | 9.77 us | 9.18 us | 8.12 us | at most 12 us |
+| Rail within 3 % of its final value (`t_rail_band_us`) and search start (`t_search_us`) | 5.57, 6.29 us | 4.14, 7.41 us | 4.07, 6.82 us | 2.64, 5.76 us | search after the rail |
+| Reference within 10 % (`t_ref_us`) | 2.31 us | 2.42 us | 2.06 us | 1.77 us | at most 12 us |
+| Reset held with vlogic in range (`reset_hold_ns`) | 304 ns | 940 ns | 1169 ns | 799 ns | at least 147 ns |
+| Overhead current (`i_overhead_ua`) | 27.3 uA | 24.3 uA | 26.6 uA | 31.6 uA | at most 24 uA at tt (not met) |
+| Codes kept, a and b | 6, 6 | 3, 3 | 4, 4 | 8, 8 | printed |
+| Closures in a half-cycle, most and least | 1, 1 | 1, 1 | 1, 1 | 1, 1 | exactly 1 |
+| Threshold after trim (`toff_error_ns`) | -1.68 ns | -1.28 ns | -1.31 ns | -2.22 ns | printed |
+| Current at the opening (`i_open_pct`, and a, b in uA) | 31.1 % (353, 351) | 24.9 % (276, 275) | 25.9 % (272, 270) | 38.0 % (437, 434) | printed |
+| Peak switch current, a and b | 1.135, 1.139 mA | 1.108, 1.111 mA | 1.051, 1.054 mA | 1.150, 1.155 mA | printed |
+| Turn-off slew, a and b | 28.1, 28.2 mV/ns | 33.3, 33.4 mV/ns | 33.6, 33.8 mV/ns | 23.9, 24.1 mV/ns | printed |
+| Start field over final field (`field_ratio`) | 1.002 | 1.023 | 1.021 | 0.997 | within 3 % |
+| CPU time (`cpu_s`) | 1737 s | 1746 s | 1669 s | 1749 s | 15 minutes planned (not met) |
 
-The threshold after trim is the turn-off error measured on the switch current: minus the current at the opening over its slope in the last nanosecond before the gate edge, so a negative figure is an early opening. The search keeps a code that opens the switch with about a third of its peak current still flowing, 1.3 to 2.2 ns before its zero, because the latch judges the switch node after the opening, when it falls faster; whether to move its sampling instant is not decided. The settling count is 40 cycles, so the search starts after the rail is within 3 % of its final value at every corner and start-up ends by 9.2 us.
+The threshold after trim is the turn-off error measured on the switch current: minus the current at the opening over its slope in the last nanosecond before the gate edge, so a negative figure is an early opening. The search keeps a code that opens the switch with about a third of its peak current still flowing, 1.3 to 2.2 ns before its zero, because the latch judges the switch node after the opening, when it falls faster; whether to move its sampling instant is not decided. The settling count is 40 cycles, so the search starts after the rail is within 3 % of its final value at every corner and start-up ends by 9.8 us.
 
 ### Drawn path
 
@@ -126,15 +126,14 @@ The zero-current codes of the 47 draws that give a figure lie between 4.1 and 12
 
 `signoff/pending` holds every open row with its best figure. In short:
 
-- PCE is met on the schematic at every corner but is specified on the extracted paths, which are not drawn. The margin for the drawn paths is short of the 70 % aimed for at ff_hot (68.9 %) and ss_hot (69.2 %).
-- The overhead current is 28.9 uA against 24 uA at tt. A copy with smaller logic gates and a 45 um switch reached 26.3 uA but moved the ss_cold codes below the trim range, so it was not kept (note on the overhead current).
-- The switch closes 2.14 ns after the rail crossing at tt against 1.0 ns (turn_on_prompt).
-- The trim range rows must hold in every draw, and ss_cold draw 9 of the cmp testbench gives no figure, because one half-cycle of its sweep peaks 4 mV above the testbench's 3 % band; the other 47 draws give codes from 4.1 to 12.2 (note on the cmp draws shared with rect).
-- With the planted dac fault the cmp testbench fails dac_monotone at tt, ss_cold and ss_hot (-178 to -157 mV), but at ff_hot the input peak leaves its band and the run gives no value, so the fault check fails in the sign-off run.
-- Every rect run at 2.8 V peak, and one mismatch draw at tt, stops with a time step too small: a Newton iteration across a regenerating edge diverges to megavolts, where the PSP model returns NaN, and every retry starts from that NaN (note on the whole-circuit time-step stops).
-- The logic supply with its reference leaves its 1.08 to 1.32 V window in 24 of 48 mismatch draws at dc, and in two whole-circuit draws (tt draw 3, ss_cold draw 9) the reset was released before vlogic reached 1.08 V; two mismatch draws finish start-up after 12 us (note on the logic supply in mismatch draws, `doc/mismatch.rst`).
-- One rect run takes 28.5 to 30 minutes of CPU against 15, because every looser tolerance stops with a time step too small, so the whole of CI takes 37 to 41 minutes on 8 cores (37.3 minutes for `.ci/run` on a clean clone of commit c7fc609).
-- The behavioural model, the logic testbench and flow, the drawn paths, the datasheet and their faults are not built yet.
+- The path is drawn and passes DRC and LVS, but its extraction opens the switch far too late: the drawn path alone reads code 0 at every corner against the trim range of 1 to 14, and one whole-circuit run at tt with an earlier drawn version reached 54.2 % PCE with 55.8 uA of overhead. The whole circuit is therefore still simulated with the path's schematic, where PCE is 69.7 to 73.6 %, and `pce`, which is specified on the extracted paths, stays open (note on the drawn path's late opening).
+- The path alone on its own testbench sits 4 to 5 codes below the whole circuit, because its locked corners hold its rail at 1.8 V, so path_trim_range misses on the schematic too at tt, ss_cold and ss_hot (note on the path alone below the trim range).
+- The overhead current is 27.3 uA against 24 uA at tt on the schematic (note on the overhead current).
+- The switch closes about 2.5 ns after the rail crossing at tt against 1.0 ns (turn_on_prompt).
+- Whole-circuit and cmp runs can stop with a time step too small: a Newton iteration across a regenerating edge diverges to megavolts, where the PSP model returns NaN (note on the whole-circuit time-step stops). On the present netlist the ss_cold rect run at 2.2 V stopped this way until the largest step was cut from 0.45 to 0.3 ns, one cmp draw at tt stops this way, and so did the 2.8 V run at ff_hot.
+- The logic supply with its reference leaves its 1.08 to 1.32 V window in 24 of 48 mismatch draws at dc (note on the logic supply in mismatch draws, `doc/mismatch.rst`).
+- One rect run takes about 26 minutes of CPU against 15 and one cmp draw 2.5 to 3.5 minutes, so the sign-off run's simulations take about 300 CPU-minutes against 200.
+- The behavioural model, the logic testbench and flow, the datasheet and their faults are not built yet.
 
 ## Set-up and use
 

@@ -87,3 +87,9 @@ The 2.8 V decks of the configuration's run (path in use, `reltol` 1e-4, `xtrtol`
 On the 2.2 V deck with `reltol` 1e-3 and a 1 ns step, each of these still stopped with the same NaN: 1 fF of wire on each of 21 nets of each path's state logic, window and predrivers at 2.3955 us (path b's x1 gate); the same with 0.3 fF on the inner nodes of each series stack at 2.3956 us (the latch's clock gate); a shunt on every node (`rshunt`) of 1e10 ohm at 1.996 us (a level shifter) and of 1e9 ohm at 2.726 us (another level shifter), in place of 1e12. With the sparse solver in place of KLU it stopped at 2.467 us. So none of them makes the looser settings usable, and the faster run that the CPU budget needs is not in reach by tolerances alone. The workarounds stay as they are (`rshunt`, the latch wire loads, `xtrtol` 7 and the 0.45 ns step): removing any of them would need a run showing that the stop does not return, and with the cause above every removal that lengthens a step across an edge makes it likelier.
 
 Every circuit figure in this section comes from the schematic, in the runs named above; ngspice is version 45 as installed.
+
+## The path without its estimated wire loads
+
+Once the path was drawn, its schematic lost its three estimated wire loads (10 fF on the gate, 2 fF on out2, 5 fF on toff), because it is also the reference that LVS compares the layout with, and the kit's LVS refuses a capacitor that cannot be drawn. On that netlist (commit c6cd17a) the rect runs at 2.2 V peak ran through at tt, ss_hot and ff_hot, but the ss_cold run stopped with a time step too small at 8.827 us, during the search, in `signoff sim signoff/kaolect.toml rect --corner ss_cold --at vpk=2.2` and again, at the same time point, in the sign-off configuration's own run. The stop fits the cause above: nets with less capacitance of their own make the diverging iteration likelier. The same deck with a 0.3 ns largest step is the workaround tried next; the configuration keeps 0.45 ns until a step that carries every corner through is found, because a change of step is judged over all eight decks and costs about a third more CPU.
+
+Every circuit figure in this section comes from the schematic, in the runs named above.
