@@ -90,6 +90,6 @@ Every circuit figure in this section comes from the schematic, in the runs named
 
 ## The path without its estimated wire loads
 
-Once the path was drawn, its schematic lost its three estimated wire loads (10 fF on the gate, 2 fF on out2, 5 fF on toff), because it is also the reference that LVS compares the layout with, and the kit's LVS refuses a capacitor that cannot be drawn. On that netlist (commit c6cd17a) the rect runs at 2.2 V peak ran through at tt, ss_hot and ff_hot, but the ss_cold run stopped with a time step too small at 8.827 us, during the search, in `signoff sim signoff/kaolect.toml rect --corner ss_cold --at vpk=2.2` and again, at the same time point, in the sign-off configuration's own run. The stop fits the cause above: nets with less capacitance of their own make the diverging iteration likelier. The same deck with a 0.3 ns largest step is the workaround tried next; the configuration keeps 0.45 ns until a step that carries every corner through is found, because a change of step is judged over all eight decks and costs about a third more CPU.
+Once the path was drawn, its schematic lost its three estimated wire loads (10 fF on the gate, 2 fF on out2, 5 fF on toff), because it is also the reference that LVS compares the layout with, and the kit's LVS refuses a capacitor that cannot be drawn. On that netlist (commit c6cd17a) the rect runs at 2.2 V peak ran through at tt, ss_hot and ff_hot, but the ss_cold run stopped with a time step too small at 8.827 us, during the search, in `signoff sim signoff/kaolect.toml rect --corner ss_cold --at vpk=2.2` and again, at the same time point, in the sign-off configuration's own run. The stop fits the cause above: nets with less capacitance of their own make the diverging iteration likelier. The same deck with a 0.3 ns largest step ran through (73.63 % PCE, codes 3 and 3, 1746 s of CPU), and so did the tt, ss_hot and ff_hot decks at 0.3 ns, within 0.05 points of their 0.45 ns figures, so the testbench now uses 0.3 ns. At 0.45 ns the 2.8 V deck at ff_hot stopped at 8.03 us in the sign-off configuration's run, and tt draw 5 of the cmp testbench stops at 1.107 us of its light-load sweep.
 
 Every circuit figure in this section comes from the schematic, in the runs named above.
