@@ -105,22 +105,22 @@ Each from `signoff sim signoff/kaolect.toml BENCH --corner tt --samples 0`.
 
 ### Paths
 
-The cmp testbench puts the reference and both paths on the coil, rect_nmos and the rail of the whole circuit, and steps the trim codes at 18 and 180 kOhm. Its paths and reference stand in the order of the whole circuit's top level, so each draw has the same mismatch in these devices as the draw of the same seed in rect. The figures come from `signoff sim signoff/kaolect.toml cmp --corner tt,ss_cold,ss_hot,ff_hot` with the testbench order of commit 63a9120, which runs the nominal draw and 12 mismatch draws at each corner with the same decks as the sign-off run.
+The cmp testbench puts the reference and both paths on the coil, rect_nmos and the rail of the whole circuit, and steps the trim codes at 18 and 180 kOhm. Its paths and reference stand in the order of the whole circuit's top level, so each draw has the same mismatch in these devices as the draw of the same seed in rect. Its 3 % input band is judged on the codes that set each figure, so a draw whose far codes lift the input still gives its zero-current code. The figures come from the sign-off configuration's run of `signoff run signoff/kaolect.toml` on commit 636b1aa (path schematic), which runs the nominal draw and 12 mismatch draws at each corner.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Threshold step, smallest (`step_min_mv`, nominal) | 27.45 mV | 24.12 mV | 28.61 mV | 36.62 mV | above 0 (dac_monotone) |
-| Threshold step, smallest over the draws | 24.16 mV | 20.35 mV | 22.10 mV | 31.40 mV | printed |
-| Earliest closure after the rail crossing (`ton_error_min_ns`, nominal) | 1.49 ns | 1.73 ns | 2.16 ns | 1.24 ns | at least 0 (turn_on_late) |
-| Latest closure after the rail crossing (`ton_error_max_ns`, nominal) | 2.14 ns | 2.35 ns | 2.92 ns | 2.10 ns | at most 1.0 ns at tt (not met) |
-| Zero-current code of path a, nominal, 18 / 180 kOhm | 8.12 / 10.33 | 5.63 / 9.13 | 5.63 / 8.79 | 9.81 / 11.36 | printed |
-| Zero-current code, lowest of the draws (`code_zero_min`) | 6.91 | 4.11 | 4.53 | 8.94 | at least 1 |
-| Zero-current code, highest of the draws (`code_zero_max`) | 11.25 | 9.83 | 9.48 | 12.17 | at most 14 |
-| Draws with a figure | 12 of 12 | 11 of 12 | 12 of 12 | 12 of 12 | every draw (not met at ss_cold) |
-| Threshold at the power-on code over the draws (`threshold_mid_mv`) | 162 to 181 mV | 160 to 176 mV | 187 to 198 mV | 158 to 210 mV | printed |
-| CPU time (`cpu_s`, nominal) | 131 s | 121 s | 111 s | 115 s | printed |
+| Threshold step, smallest (`step_min_mv`, nominal) | 20.43 mV | 15.27 mV | 16.22 mV | 21.96 mV | above 0 (dac_monotone) |
+| Threshold step, smallest over the draws | 15.80 mV | 9.77 mV | 9.24 mV | 15.26 mV | printed |
+| Earliest closure after the rail crossing (`ton_error_min_ns`, nominal) | 1.98 ns | 2.23 ns | 2.58 ns | 1.81 ns | at least 0 (turn_on_late) |
+| Latest closure after the rail crossing (`ton_error_max_ns`, nominal) | 2.57 ns | 2.80 ns | 3.30 ns | 2.44 ns | at most 1.0 ns at tt (not met) |
+| Zero-current code of path a, nominal, 18 / 180 kOhm | 5.95 / 8.76 | 2.78 / 6.71 | 3.60 / 7.22 | 8.35 / 10.06 | printed |
+| Zero-current code, lowest of the draws (`code_zero_min`) | 4.66 | 1.12 | 2.42 | 7.37 | at least 1 |
+| Zero-current code, highest of the draws (`code_zero_max`) | 9.51 | 8.06 | 8.19 | 10.82 | at most 14 |
+| Draws with a figure | 11 of 12 | 12 of 12 | 12 of 12 | 12 of 12 | every draw (not met at tt) |
+| Threshold at the power-on code over the draws (`threshold_mid_mv`) | 151 to 169 mV | 138 to 150 mV | 166 to 177 mV | 159 to 198 mV | printed |
+| CPU time (`cpu_s`, nominal) | 158 s | 145 s | 134 s | 142 s | printed |
 
-The zero-current codes of the 47 draws that give a figure lie between 4.1 and 12.2. Draw 9 at ss_cold gives none: one half-cycle of its 18 kOhm sweep peaks at 2.270 V, 4 mV above the 3 % band that the testbench holds its input to, so the run stops without a figure, and trim_range_low and trim_range_high, which must hold in every draw, stand on the pending list. Run in the whole circuit from their rect decks with the same seeds, the draw with the lowest code (ss_cold draw 10), this draw and the draw with the most codes inside the blanking time (ff_hot draw 2) each calibrate, close once a half-cycle and carry no reverse charge (72.36, 72.35 and 68.82 % PCE; note on the cmp draws shared with rect). Before the paths were moved ahead of the reference, the same configuration drew other mismatch for them, and all 52 runs gave codes between 2.8 and 12.3. With the planted dac fault (sign-off run of commit c7fc609, nominal draw), the tt run reads a step of at most -178.3 mV from code 7 to code 8 (code 8 decides on the top of its hump). The crossings are recorded in `doc/crossings.rst`.
+Draw 5 at tt stops with a time step too small at 1.107 us of its 180 kOhm sweep, so trim_range_low and trim_range_high, which must hold in every draw, stay on the pending list; the other 51 runs give zero-current codes from 1.12 to 10.82. The codes lie about two codes lower than with the path's schematic of commit 787fe14 (4.1 to 12.2), because the drawn path's mirror units, tail fingers and switch fingers changed the currents (note on the path alone below the trim range). The crossings are recorded in `doc/crossings.rst` and were not rerun.
 
 ### Open rows
 

@@ -27,3 +27,7 @@ With the draws shared, three cmp draws were run in the whole circuit: the one wi
 All three calibrate, close each switch once a half-cycle and carry no reverse charge. The ff_hot deck with the testbench's `xtrtol` of 7 stopped with a time step too small at 3.012 us (note on the whole-circuit time-step stops), so the row above comes from the same deck with `xtrtol` 5. In ss_cold draw 9 the logic supply fell to 1.047 V during the search and the reset was released before vlogic reached 1.08 V, the failure of the note on the logic supply in mismatch draws.
 
 Every figure in this note comes from the schematic, in the runs named above.
+
+## Since the band is judged per code
+
+The cmp testbench now judges its 3 % input band only on the codes that set each figure. In the sign-off configuration's run on commit 636b1aa (path schematic with the drawn path's unit sizes), ss_cold draw 9 gives codes 2.35 and 6.29, and every draw at ss_cold gives a figure.
