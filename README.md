@@ -130,9 +130,9 @@ Draw 5 at tt stops with a time step too small at 1.107 us of its 180 kOhm sweep,
 - The path alone on its own testbench sits 4 to 5 codes below the whole circuit, because its locked corners hold its rail at 1.8 V, so path_trim_range misses on the schematic too at tt, ss_cold and ss_hot (note on the path alone below the trim range).
 - The overhead current is 27.3 uA against 24 uA at tt on the schematic (note on the overhead current).
 - The switch closes about 2.5 ns after the rail crossing at tt against 1.0 ns (turn_on_prompt).
-- Whole-circuit and cmp runs can stop with a time step too small: a Newton iteration across a regenerating edge diverges to megavolts, where the PSP model returns NaN (note on the whole-circuit time-step stops). On the present netlist the ss_cold rect run at 2.2 V stopped this way until the largest step was cut from 0.45 to 0.3 ns, one cmp draw at tt stops this way, and so did the 2.8 V run at ff_hot.
+- Whole-circuit and cmp runs can stop with a time step too small: a Newton iteration across a regenerating edge diverges to megavolts, where the PSP model returns NaN (note on the whole-circuit time-step stops). On the present netlist the ss_cold rect run at 2.2 V stopped this way until the largest step was cut from 0.45 to 0.3 ns, one cmp draw at tt stops this way, and so does the 2.8 V run at ff_hot (at 4.12 us), while the 2.8 V runs at tt, ss_cold and ss_hot give 71.39, 72.53 and 70.54 % PCE.
 - The logic supply with its reference leaves its 1.08 to 1.32 V window in 24 of 48 mismatch draws at dc (note on the logic supply in mismatch draws, `doc/mismatch.rst`).
-- One rect run takes about 26 minutes of CPU against 15 and one cmp draw 2.5 to 3.5 minutes, so the sign-off run's simulations take about 300 CPU-minutes against 200.
+- One rect run takes about 29 minutes of CPU against 15 and one cmp draw 2.5 to 3.5 minutes, so the sign-off run's simulations take about 380 CPU-minutes against 200; `.ci/run` on a clean clone of commit 9cc760b took 51.6 minutes on 8 cores (SIGNOFF OPEN on both configurations).
 - The behavioural model, the logic testbench and flow, the datasheet and their faults are not built yet.
 
 ## Set-up and use
