@@ -77,10 +77,6 @@ def nand3(name, y, a, b, c, wn=1.0, wp=1.0):
              pmos(name + "_pc", wp, 0.4, y, c, "vdd")])
 
 
-def units(name, count, maker):
-    return [maker(f"{name}_u{index}") for index in range(count)]
-
-
 # sensing pair and its copies (abba, halves) about the dac's lone unit, the
 # other dac units in two pcells of seven fingers mirrored about it
 def sense_row():
@@ -176,13 +172,11 @@ class Row:
         self.drawing = drawing
         self.cell = drawing.layout.create_cell(name)
         self.up, self.down = [], []
-        self.height = 0.0
         self.runs = [[]]
         self.links, self.straps = [], []
 
     def box(self, layer, x0, y0, x1, y1):
         self.cell.shapes(self.drawing.index[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-        self.height = max(self.height, y0, y1) if layer.startswith("Metal") else self.height
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
