@@ -66,6 +66,24 @@ set xtrtol=7
 let t2 = tstop_value
 let t1 = tstop_value - twin_value
 run
+
+* a circuit that never finishes its search has no steady state to measure
+let t_release = -1
+let t_done = -1
+meas tran t_release when v(rst_n)=0.6 rise=1
+meas tran t_done when v(done)=0.6 rise=1
+if t_done lt 0
+  let t_tail = t2 - 4e-6
+  meas tran rail_tail_min min v(rail) from=$&t_tail to=$&t2
+  meas tran rail_tail_max max v(rail) from=$&t_tail to=$&t2
+  if t_release lt 0
+    echo "rect: the power-on reset was never released, so the search never ran; the rail lay between $&rail_tail_min and $&rail_tail_max V over the last 4 us"
+  else
+    echo "rect: the start-up search never finished (done stayed low); the rail lay between $&rail_tail_min and $&rail_tail_max V over the last 4 us"
+  end
+  quit 1
+end
+
 let vd = v(vinp) - v(vinn)
 let pk_hi = -1
 let pk_lo = 1
@@ -91,12 +109,6 @@ end
 let field_ratio = emf_start_value/emf_final
 
 * start-up figures, from field onset at zero
-let t_done = -1
-meas tran t_done when v(done)=0.6 rise=1
-if t_done lt 0
-  echo "rect: the start-up search never finished (done stayed low)"
-  quit 1
-end
 let t_rail = -1
 let rail_end = -1
 meas tran t_rail when v(rail)=1.6 cross=last
@@ -126,9 +138,7 @@ if t_ref_lo lt 0
 end
 let t_ref_us = 1e6*max(t_ref_lo, t_ref_hi)
 let t_vlogic = -1
-let t_release = -1
 meas tran t_vlogic when v(vlogic)=1.08 rise=1
-meas tran t_release when v(rst_n)=0.6 rise=1
 if t_vlogic lt 0 | t_release lt 0
   echo "rect: vlogic or the reset release never appeared"
   quit 1

@@ -17,11 +17,11 @@ Kaolect is a self-calibrating full-wave active rectifier for IHP SG13G2, built o
 
 ## Results
 
-The whole circuit is simulated with the path's schematic. The path is drawn (`layout/path.py`) and signed off on its own configuration, `signoff/path.toml`, whose figures come from its extracted layout, but that extraction opens the switch too late to serve the whole circuit yet (below, and the note on the drawn path's late opening). Every whole-circuit figure therefore comes from the schematic, and the schematic of the path carries no estimated wire loads, because it is also the reference that the layout is compared with. The behavioural model does not exist yet. Rows that are not met stand in `signoff/pending` with their best figure.
+The path is drawn (`layout/path.py`) and signed off on its own configuration, `signoff/path.toml`, whose figures come from its extracted layout. The whole-circuit configuration, `signoff/kaolect.toml`, simulates both paths on that extraction. The whole-circuit figures below come from earlier runs with the path's schematic, which carries no estimated wire loads, and hold for that schematic only. With the drawn paths extracted the whole circuit fails the rail, startup and reverse_charge rows: from field onset it does not start at ss_cold, ss_hot or tt, because the extracted path opens its switch after the current has reversed even at code 0, and the rail stays near 1 V under the power-on release (note on the whole circuit on the extracted paths). The behavioural model does not exist yet. Rows that are not met stand in `signoff/pending` with their best figure.
 
 ### Whole circuit
 
-The whole circuit (`rect`, 2.2 V peak, 18 kOhm, start-up search in co-simulation, last 2 us of 14.5 us) from `signoff sim` of the whole-circuit configuration with the testbench's largest step at 0.3 ns (commit 636b1aa with that step, one corner a run, `--at vpk=2.2 -j 1`), which runs the same decks as the sign-off run of the next commit and measures them with `benches/rect_post.py`. With the 0.45 ns step of earlier commits the ss_cold run stopped with a time step too small at 8.83 us, and the three other corners gave the same figures within 0.05 points of PCE.
+These figures hold for the path's schematic only; with the drawn paths extracted the whole circuit fails the rail, startup and reverse_charge rows and does not start at ss_cold and ss_hot (above). The whole circuit (`rect`, 2.2 V peak, 18 kOhm, start-up search in co-simulation, last 2 us of 14.5 us) from `signoff sim` of the whole-circuit configuration, then on the path's schematic, with the testbench's largest step at 0.3 ns (commit 636b1aa with that step, one corner a run, `--at vpk=2.2 -j 1`), which runs the same decks as the sign-off run of the next commit and measures them with `benches/rect_post.py`. With the 0.45 ns step of earlier commits the ss_cold run stopped with a time step too small at 8.83 us, and the three other corners gave the same figures within 0.05 points of PCE.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
@@ -126,7 +126,7 @@ Draw 5 at tt stops with a time step too small at 1.107 us of its 180 kOhm sweep,
 
 `signoff/pending` holds every open row with its best figure. In short:
 
-- The path is drawn and passes DRC and LVS, but its extraction opens the switch far too late: the drawn path alone reads code 0 at every corner against the trim range of 1 to 14, and one whole-circuit run at tt with an earlier drawn version reached 54.2 % PCE with 55.8 uA of overhead. The whole circuit is therefore still simulated with the path's schematic, where PCE is 69.7 to 73.6 %, and `pce`, which is specified on the extracted paths, stays open (note on the drawn path's late opening).
+- The path is drawn and passes DRC and LVS, but its extraction opens the switch far too late: the drawn path alone reads code 0 at every corner against the trim range of 1 to 14, and one whole-circuit run at tt with an earlier drawn version reached 54.2 % PCE with 55.8 uA of overhead. With the drawn paths extracted the whole circuit fails the rail, startup and reverse_charge rows: it does not start at ss_cold, ss_hot or tt, and the ff_hot run does not finish within its 50 minutes. The figures of 69.7 to 73.6 % PCE hold for the path's schematic only (notes on the drawn path's late opening and on the whole circuit on the extracted paths).
 - The path alone on its own testbench sits 4 to 5 codes below the whole circuit, because its locked corners hold its rail at 1.8 V, so path_trim_range misses on the schematic too at tt, ss_cold and ss_hot (note on the path alone below the trim range).
 - The overhead current is 27.3 uA against 24 uA at tt on the schematic (note on the overhead current).
 - The switch closes about 2.5 ns after the rail crossing at tt against 1.0 ns (turn_on_prompt).
