@@ -5,7 +5,7 @@ COSIM_LIB := build/kaolect_cal_cosim.so
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: cosim layout lint test signoff check rect crossings mismatch pathbench inputrange nanprobe clean
+.PHONY: cosim layout extract lint test signoff check rect crossings mismatch pathbench inputrange ramp lowrail nanprobe clean
 
 cosim: $(COSIM_LIB)
 
@@ -26,20 +26,29 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/path.py
-	python3 layout/rules.py build/gds/path.gds --metals Metal1,Metal2,Metal3
+	python3 layout/rules.py build/gds/path.gds --metals Metal1,Metal2,Metal3,Metal4,Metal5
+
+# the drawn path extracted through signoff; the same netlist with its parallel
+# fingers joined, which the whole-circuit configurations simulate; and the
+# schematic with the wire loads of the extraction, which the path's
+# configuration compares with the committed ip/path_wired.spice
+extract: layout
+	signoff extract signoff/path.toml path
+	python3 layout/merge_fingers.py build/extracted/path.spice build/extracted/path_merged.spice
+	python3 layout/wire_loads.py build/extracted/path.spice ip/path.spice build/path_wired.spice
 
 test:
 	python3 -m pytest -q tests
 
 # every configuration, whole; only SIGNOFF PASS is signed off, and an open
 # row must stand in signoff/pending
-signoff: cosim layout
+signoff: cosim extract
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-check: cosim layout test signoff
+check: cosim extract test signoff
 
 # the main job: the whole circuit at typical
-rect: cosim layout
+rect: cosim extract
 	signoff sim signoff/kaolect.toml rect --corner tt
 
 # outside CI: each block's shortest testbench at the crossings that the locked
@@ -55,7 +64,7 @@ crossings:
 
 # outside CI: the whole circuit with four fixed-seed mismatch draws at tt and
 # ss_hot
-mismatch: cosim layout
+mismatch: cosim extract
 	signoff sim signoff/mismatch/kaolect_mismatch.toml rect --corner tt,ss_hot --out build/mismatch
 
 # outside CI: both paths at fixed codes on the steady field, 18 and 180 kOhm
@@ -66,9 +75,21 @@ pathbench:
 # outside CI: the whole circuit at 2.0 and 2.8 V peak at the four corners,
 # with the drawn paths extracted; results are recorded in doc/inputrange.rst
 INPUTRANGE := signoff/inputrange/kaolect_inputrange.toml
-inputrange: cosim layout
+inputrange: cosim extract
 	signoff sim $(INPUTRANGE) rect --corner tt,ss_cold,ss_hot,ff_hot --at vpk=2.0 --out build/inputrange_2v0
 	signoff sim $(INPUTRANGE) rect --corner tt,ss_cold,ss_hot,ff_hot --at vpk=2.8 --out build/inputrange_2v8
+
+# outside CI: the whole circuit on the extracted paths with the field rising
+# over 10 us instead of stepping on
+RAMP := signoff/ramp/kaolect_ramp.toml
+ramp: cosim extract
+	signoff sim $(RAMP) rect_ramp --corner tt,ss_cold,ss_hot,ff_hot --out build/ramp
+
+# outside CI: the drawn path alone, extracted, with its rail held at 1.0, 1.2
+# and 1.4 V, the rails at which both paths run before the search
+LOWRAIL := signoff/lowrail/path_lowrail.toml
+lowrail: extract
+	signoff sim $(LOWRAIL) turnoff --out build/lowrail
 
 # diagnostic, outside CI: a library that, preloaded into ngspice, reports the
 # first compiled-model evaluation that turns finite node voltages into NaN

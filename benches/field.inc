@@ -14,9 +14,9 @@
 
 * loaded input resistance: the input power is the load's and the overhead's
 * over the conversion efficiency, with the rail a fixed drop below the peak.
-* The drop, overhead and efficiency are those of the present paths (rail
-* 0.19 to 0.23 V below the peak, 35 uA), so they must be revisited when
-* the paths change; the rect bench prints its start field over the final one.
+* The drop, overhead and efficiency are those of the path's schematic (rail
+* 0.19 to 0.23 V below the peak, 35 uA); the extracted paths draw more, so
+* the start field falls short of the final one that the rect bench prints.
 .param rail_drop=0.2 efficiency=0.89 i_overhead=35u
 .param rail_est={vpk - rail_drop}
 .param p_in_est={(rail_est*rail_est/rload + rail_est*i_overhead)/efficiency}

@@ -364,3 +364,9 @@ Findings of the review of the corners-and-mismatch landing
      - A target runs rect at 2.0 and 2.8 V peak at the four corners with
        the drawn paths extracted.
      - ``make inputrange``, recorded in ``doc/inputrange.rst``.
+   * - 30
+     - On both drawn paths extracted the circuit stayed at code 0 with
+       reverse current and the rail near 1 V at tt, ss_cold and ss_hot.
+     - blocking
+     - Path redrawn; tail 6 uA, wider decision chain.
+     - rows rail, startup, reverse_charge; ``make ramp``.

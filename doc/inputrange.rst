@@ -13,11 +13,10 @@ Input range
 Results
 -------
 
-Not run yet. The drawn path's extraction opens its switch too late for the
-whole circuit (note on the drawn path's late opening), so these runs wait for a
-drawn path that meets its own trim range. At 2.2 V peak, one whole-circuit run
-with an earlier drawn version extracted gave 54.22 % PCE at tt.
-
-Runs of the path's schematic at 2.8 V peak, made by the sign-off configuration,
-are in the sign-off report; the earlier stops with a time step too small are in
-the note on the whole-circuit time-step stops.
+``make inputrange`` has not been run on the present layout. The sign-off
+configuration runs the 2.8 V corners itself on the extracted paths: the runs
+at tt, ss_cold and ff_hot stop with a time step too small after their search
+has finished (at 10.10, 13.06 and 12.12 us), and ss_hot gives 57.62 % PCE with
+a 2.547 V rail and no reverse charge. The 2.0 V corners have not been run on
+the extracted paths. The stops are described in the note on the whole-circuit
+time-step stops.

@@ -1,0 +1,7 @@
+* a made-up extraction of the two inverters
+.subckt path a y vdd vss
+X0 m a vss vss sg13_hv_nmos w=1u l=0.45u
+X1 m a vdd vdd sg13_hv_pmos w=2u l=0.4u
+X2 y m vss vss sg13_hv_nmos w=1u l=0.45u
+X3 y m vdd vdd sg13_hv_pmos w=2u l=0.4u
+.ends path

@@ -31,7 +31,9 @@ Applied one at a time to the schematic of 787fe14, the turnoff testbench at tt r
 
 ## Fix
 
-None kept. The bias diode of two units (9f2e764) doubles every current mirrored from it and brings the tail to 6.00 uA, which lifts tt to 4.47 but leaves both ss corners short. The schematic of 5ceecc1, with its dac units of 3u/1u, lifts every corner into the range, but there the dac loses its order at ss_hot: the threshold at the opening rises by 9.1 mV from code 7 to code 8, so step_min_mv reads -9.09 mV and path_dac_monotone fails. The carries are the weakest steps at every corner of that schematic:
+The drawn path of the note on the drawn path's late opening takes two of the steps below: its tail is drawn in 2 um fingers fed from a one-finger bias diode of the same width, and its DAC switches grow with their branches at 0.3 um a unit. Extracted, it reads 3.14 at tt and 5.23 at ff_hot, but still 0 at ss_cold and ss_hot (code 0 at -20.0 and -40.6 mV), so path_trim_range stays open. The schematic with the extraction's wire loads reads 0, 0, 0 and 2.11, because it grounds every coupling capacitor in full on both of its nets.
+
+Earlier schematics kept nothing. The bias diode of two units (9f2e764) doubles every current mirrored from it and brings the tail to 6.00 uA, which lifts tt to 4.47 but leaves both ss corners short. The schematic of 5ceecc1, with its dac units of 3u/1u, lifts every corner into the range, but there the dac loses its order at ss_hot: the threshold at the opening rises by 9.1 mV from code 7 to code 8, so step_min_mv reads -9.09 mV and path_dac_monotone fails. The carries are the weakest steps at every corner of that schematic:
 
 | Step of 5ceecc1 | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -41,4 +43,4 @@ None kept. The bias diode of two units (9f2e764) doubles every current mirrored 
 
 The eight-unit branch passes through switches of 1 um, an eighth of a micrometre a unit, while the one-unit branch has 0.3 um. With every switch pair of 5ceecc1 widened to 0.3 um a unit (2.4, 1.2 and 0.6 um), ss_hot reads steps of 25.3 mV and more (28.5 mV from code 7 to 8) and a zero-current code of 4.71. The same widening on c6cd17a leaves tt and ss_hot at 0 (code 0 at -4.0 and -86.3 mV). A fix must lift the path alone at ss_hot by more than a code and keep every carry positive, while the highest draw of the whole circuit stays at or under 14. The tail should also be drawn again with the finger width of its bias diode, so that its current no longer depends on the finger width.
 
-Every circuit figure in this note comes from the schematic, in turnoff and cmp runs of the nominal draw (`signoff sim signoff/path.toml turnoff --corner CORNER`, `signoff sim signoff/kaolect.toml cmp --corner CORNER --samples 0`), the 12 cmp draws at ss_cold, turnoff runs of scratch copies with the changes named, and an operating point of the mirrors with the kit's models.
+Every circuit figure in this note comes from the schematic, except those of the drawn path in the Fix, which come from `signoff sim signoff/path.toml turnoff` on its extraction, and from the same testbench with `ip/path_wired.spice` as the path's schematic in a scratch copy of that configuration. The schematic figures come from turnoff and cmp runs of the nominal draw (`signoff sim signoff/path.toml turnoff --corner CORNER`, `signoff sim signoff/kaolect.toml cmp --corner CORNER --samples 0`), the 12 cmp draws at ss_cold, turnoff runs of scratch copies with the changes named, and an operating point of the mirrors with the kit's models.

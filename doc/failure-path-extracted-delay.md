@@ -40,8 +40,23 @@ The DAC's order breaks at the carries because each branch node nu charges to s1 
 | DAC units 1.5 times larger (3u/1u) | 24, 22, 32 | -41.1 mV |
 | Tail current 1.5 times larger and a stronger pg pull-down (not kept) | | -48.2 mV |
 
+The layout was then drawn again. Each row below is one step, judged by the turnoff testbench at tt at code 0 on the extracted netlist (switch voltage at the opening, and the time from the current's zero to the gate edge; the schematic of the same sizes read +19.8 mV and -0.63 ns):
+
+| Layout or circuit | out2, cmp, ng, c, on, onb (fF) | Code 0 at tt |
+|---|---|---|
+| Layout of commit fb44866 | 24, 22, 30, 11, 26, 35 | -254 mV, 3.35 ns late |
+| Two stacked row pairs, the analog core below and the logic above, nets joined across channels by one metal column each | 21, 13, 30, 11, 28, 35 | -215 mV, 3.02 ns late |
+| Logic devices contacted one by one instead of linked by poly across the channel | 21, 13, 30, 8, 25, 36 | -124 mV, 1.97 ns late |
+| Rows facing each other across one channel, pads and gate contacts on the channel side, logic sources on metal1 rails, stack nodes joined on metal1, the pmos row's risers on metal4 and columns on metal5 | 26, 17, 51, 8, 25, 33 | -172 mV, 2.62 ns late |
+| Logic outputs joined on metal1 between its rows, logic tracks under its nmos row; channel spaces of 0.5 um | 21, 12, 35, 7, 24, 29 | -124 mV, 1.98 ns late |
+| DAC units in one fifteen-finger pcell, their switches beside the sensing devices, the mirror under these, columns where the tracks grow least | 23, 13, 39, 7, 20, 25 | -107 mV, 1.73 ns late |
+| Nets of one row type (s1, the DAC drains, nt1, n4, np3) on the outer sides, so that the channel between the rows carries out2, cmp, ng and c | 12, 11, 19, 11, 21, 22 | -94 mV, 1.56 ns late |
+| Logic tracks over the logic's own nmos row, just under its gate contacts | 12, 11, 19, 10, 17, 20 | -68 mV, 1.17 ns late |
+| Tail at 6 uA (24 bias units) and the decision chain upsized (xia nmos 2 um, xx1 and xx3 pmos 1.2 and 1 um, xy nmos 2.5 um, xpp nmos 2 um) | 11, 11, 19, 10, 16, 20 | +21 mV, 0.35 ns early |
+| DAC switches of 0.3 um a unit, blanking current 2 uA, fixed copy of one m1 (the codes one code higher), switch in ten fingers, a second onb inverter beside the DAC switches | 12, 11, 19, 11, 24, 11 | +56 mV, 0.35 ns early |
+
 ## Fix
 
-Not found yet. The path's schematic keeps the sizes of the last kept row above, and the whole-circuit configuration simulates that schematic, so `pce` on the extracted paths stays open. What the sensitivity points to: out2 and cmp need a local floorplan (mirror, copies, DAC switches and the decision inverter within a few micrometres of one another), the DAC branch nodes need wire in proportion to their weight or a steering switch that holds them when idle, and the state logic wants the standard-cell arrangement of its pairs with the output strap and the next gate's input on one short track.
+The path is drawn in two row pairs, the analog core with the decision inverter below and the state logic, driver and switch above, with each row pair's rows facing one channel and the nets that stay in one row on the outer sides. The extraction still carries 11 to 24 fF on out2, cmp, c, on and onb, so the schematic now runs the tail at 6 uA and a wider decision chain, which bring the extracted path's code 0 to +56 mV at tt (turnoff in `signoff/path.toml`), and the DAC's switches grow with its branches, so that every carry falls at every corner (steps of 8.3 mV and more in the cmp testbench's nominal draw, and 3.0 mV and more over its draws). The whole circuit on the extracted paths is in the note on the whole circuit on the extracted paths.
 
-Every figure in this note comes from extracted netlists of `layout/path.py` (`signoff run` of a configuration of kind analog on `build/gds/path.gds`, checks drc, lvs and pex) simulated by `signoff sim ... turnoff --corner tt` and `signoff sim ... path --corner tt`, and from the same decks run by ngspice with capacitors removed from the extracted netlist, except the schematic figures named as such.
+Every figure in this note comes from extracted netlists of `layout/path.py`, at the layout of the row (`signoff run` of a configuration of kind analog on `build/gds/path.gds`, checks drc, lvs and pex) simulated by `signoff sim ... turnoff --corner tt` and `signoff sim ... path --corner tt`, and from the same decks run by ngspice with capacitors removed from the extracted netlist, except the schematic figures named as such and the cmp steps of the Fix, which come from `signoff run signoff/kaolect.toml` on the final layout.

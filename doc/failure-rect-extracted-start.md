@@ -19,4 +19,32 @@ The extracted path opens its switch after the current has reversed even at code 
 
 Until this configuration simulated the extraction, the rect testbench ran on the path's schematic, which carries no estimated wire loads, so it met the rail, startup and reverse_charge rows that the drawn path fails.
 
-Every figure in this note comes from `signoff sim signoff/kaolect.toml rect --corner CORNER` on the extraction of the layout of commit fb44866, one corner a run.
+## Fix
+
+The path was drawn again and resized until its extraction opens the switch before the current's zero at code 0 at tt (note on the drawn path's late opening). With both paths on the new extraction, the rect testbench from field onset (signoff run of `signoff/kaolect.toml` on the layout of this fix) starts, calibrates and holds its rail at every corner:
+
+| Corner | Rail | Start-up and search done | Reverse charge | Codes | PCE |
+|---|---|---|---|---|---|
+| tt | 2.005 V | 8.58 us | 0.000 % | 6, 6 | 59.32 % |
+| ss_cold | 2.004 V | 9.77 us | 0.000 % | 3, 3 | 61.26 % |
+| ss_hot | 1.941 V | 9.10 us | 0.000 % | 3, 3 | 57.58 % |
+| ff_hot | 2.012 V | 8.05 us | 0.000 % | 10, 10 | 57.81 % |
+
+PCE stays under 65 %, because the extracted paths draw 39 to 49 uA of overhead.
+
+## Still open: a slowly rising field
+
+With the field rising linearly over 10 us (`make ramp`, the same circuit and corners, 20.5 us) the whole circuit starts at tt and ff_hot (search done at 16.61 and 15.06 us from the start of the ramp, rail 2.004 and 2.011 V, no reverse charge), but not at the slow corners. At ss_hot the power-on reset is never released and the rail lies between 0.947 and 0.971 V over the last 4 us with the field at full strength. At ss_cold the reset is released at 11.76 us, and the run stops with a time step too small at 15.14 us, before the search has finished.
+
+A rising field enables both paths at code 0 while the rail is still near 1 V, and there the extracted path is far too slow. The turnoff testbench with the path's rail held low (`make lowrail`, extracted path, field of 2.2 V peak) gives the switch voltage at the opening at code 0:
+
+| Rail | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 1.0 V | -909.5 mV | switch never opens | -2146.9 mV | -339.7 mV |
+| 1.2 V | -344.6 mV | -629.1 mV | -643.7 mV | -123.6 mV |
+| 1.4 V | -130.5 mV | -288.7 mV | -330.3 mV | -10.3 mV |
+| 1.8 V (`signoff/path.toml`) | +56.3 mV | -20.0 mV | -40.6 mV | +106.5 mV |
+
+At ss_hot the schematic without wire loads reads -809.8, -310.0 and -101.7 mV at 1.0, 1.2 and 1.4 V, and the schematic of commit fb44866 -1126.9, -499.0 and -251.7 mV. With a field step the full field stands behind the rail from the start, and it crosses 1.6 V for the last time 1.7 to 3.4 us after onset, at most 1.2 us after the reference is ready. A slow ramp lets the paths take over near 1 V, where the reverse current that they let through balances the charge that they deliver. A path that opens before the current's zero at a rail near 1 V at the slow corners, or paths held off until the rail can run them, are still to be found. Enabling the paths from the power-on reset instead of ready was judged in the design review to deadlock at ss_cold.
+
+Every figure in this note comes from `signoff sim signoff/kaolect.toml rect --corner CORNER` on the extraction of the layout of commit fb44866 (symptom), from `signoff run signoff/kaolect.toml`, `make ramp` and `make lowrail` on the layout of the fix, and from the turnoff testbench on the two schematics named, one corner a run.
