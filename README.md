@@ -60,9 +60,9 @@ At ss_hot both paths take over at code 0 from a rail near 1 V, where the extract
 
 ### Drawn path
 
-`make layout` runs `layout/path.py` in KLayout's batch mode, which places the path of `ip/path.spice` from the kit's PCells (nmosHV, pmosHV, rppd, ptap1, ntap1) and writes `build/gds/path.gds` and `doc/path_layout.png`, and then `layout/rules.py`, the project's own measurement of LU.b and of the space beside wide lines. The path stands in two strips, each a pmos row over an nmos row that face each other across one channel. The lower strip holds the analog core: the DAC's fifteen units in one PCell, the sensing pair and its copies in halves (ABBA) with dummies at both ends, the DAC's switches and the decision inverter where out2 ends, and under them the twelve-finger mirror, the tail in two halves of twelve fingers and the bias devices. The upper strip holds the window, blanking, lockout and switch-state gates, whose pairs share poly columns and source rails on Metal1, then the driver and the switch in ten fingers of 5.5 um in its own NWell tied to vout. Nets that stay in one row run in the channel on its outer side, so the channel between the rows carries out2, cmp, ng and c and the logic's outputs. Tracks run on Metal3 with Metal2 risers, the pmos rows' risers cross on Metal4, and a net used in both strips is joined by one Metal5 column.
+`make layout` runs `layout/path.py` in KLayout's batch mode, which places the path of `ip/path.spice` from the kit's PCells (nmosHV, pmosHV, rppd, ptap1, ntap1) and writes `build/gds/path.gds` and `doc/path_layout.png`, and then `layout/rules.py`, the project's own measurement of LU.b and of the space beside wide lines. The path stands in two strips, each a pmos row over an nmos row that face each other across one channel. The lower strip holds the analog core: the DAC's fifteen units in one PCell, the sensing pair and its copies in halves (ABBA) with dummies at both ends, the DAC's switches and the decision inverter where out2 ends, and under them the twelve-finger mirror, the tail in two halves of twelve fingers and the bias devices. The upper strip holds the window, blanking, lockout and switch-state gates, whose pairs share poly columns and source rails on Metal1, then the driver and the switch in ten fingers of 5.5 um in its own NWell tied to vout. Nets that stay in one row run in the channel on its outer side, so the channel between the rows carries out2, cmp, ng and c and the logic's outputs. Tracks run on Metal3 with Metal2 risers, the pmos rows' risers cross on Metal4, and a net that runs in more than one channel is joined by one Metal5 column.
 
-`make extract` extracts the layout through `signoff extract` (C parasitics) and writes two views of it. `layout/merge_fingers.py` joins the parallel fingers of each device into one instance (`build/extracted/path_merged.spice`), which the whole-circuit configurations simulate. `layout/wire_loads.py` adds the extraction's wiring capacitance of each net, rounded to 0.5 fF, to the schematic as a grounded load, and types out `ip/path_wired.spice`, which `signoff/path.toml` compares with the one built. The schematic with these loads runs the whole circuit through `signoff/wired/kaolect_wired.toml` (outside CI).
+`make extract` extracts the layout through `signoff extract` (C parasitics) and writes two views of it. `layout/merge_fingers.py` joins the parallel fingers of each device into one instance (`build/extracted/path_merged.spice`), which the whole-circuit configurations simulate. `layout/wire_loads.py` adds the extraction's wiring capacitance of each net, rounded to 0.5 fF, to the schematic as a grounded load, and types out `ip/path_wired.spice`, which `signoff/path.toml` compares with the one built. The schematic with these loads runs the whole circuit through `signoff/wired/kaolect_wired.toml` (outside CI). It is the more pessimistic view, because it grounds every coupling capacitor in full on both of its nets: on the turnoff testbench it opens at code 0 at -19.0 mV at tt, against +56.3 mV for the extraction, and reads code_zero 0, 0, 0 and 2.11 at tt, ss_cold, ss_hot and ff_hot.
 
 From `signoff run signoff/path.toml --only drawn,rebuilt` and `signoff sim signoff/path.toml turnoff` on the layout of this commit (extracted layout):
 
