@@ -55,6 +55,17 @@ The decision chain slows down at every stage as the rail falls. Times of each no
 
 From out2 to the opening the chain takes 2.3 ns at 1.8 V and 5.5 ns at 1.2 V. The largest part at every rail is the state logic from c to on, two three-input NAND gates in series, which take 1.0 ns at 1.8 V and 2.0 ns at 1.2 V.
 
-At ss_hot the schematic without wire loads reads -809.8, -310.0 and -101.7 mV at 1.0, 1.2 and 1.4 V, and the schematic of commit fb44866 -1126.9, -499.0 and -251.7 mV. With a field step the full field stands behind the rail from the start, and it crosses 1.6 V for the last time 1.7 to 3.4 us after onset, at most 1.2 us after the reference is ready. A slow ramp lets the paths take over near 1 V, where the reverse current that they let through balances the charge that they deliver. A path that opens before the current's zero at a rail near 1 V at the slow corners, or paths held off until the rail can run them, are still to be found. Enabling the paths from the power-on reset instead of ready was judged in the design review to deadlock at ss_cold.
+Sizing within this logic does not reach a 1.2 V rail. Three copies of the extraction with devices widened (wiring as extracted, so the wider devices' own wires are not counted) opened the switch, at ss_hot, 1.2 V and code 0, after the current's zero by:
+
+| Copy of the extraction | Switch opens |
+|---|---|
+| as drawn | +5.58 ns |
+| xx1 and xy at twice their widths | +5.30 ns |
+| xx1, xy and xx3 at twice their widths | +4.97 ns |
+| the same with the tail at twice its width (12 uA) | +4.77 ns |
+
+Doubling a NAND gate loads the gate before it, and on itself carries 24 fF of wiring and six gate inputs, so each step buys a few tenths of a nanosecond where about 5 ns are missing.
+
+At ss_hot the schematic without wire loads reads -809.8, -310.0 and -101.7 mV at 1.0, 1.2 and 1.4 V, and the schematic of commit fb44866 -1126.9, -499.0 and -251.7 mV. With a field step the full field stands behind the rail from the start, and it crosses 1.6 V for the last time 1.7 to 3.4 us after onset, at most 1.2 us after the reference is ready. A slow ramp lets the paths take over near 1 V, where the reverse current that they let through balances the charge that they deliver. A path that opens before the current's zero at a rail near 1 V at the slow corners, or paths held off until the rail can run them, are still to be found; the second changes the start-up sequence that the architecture sets (paths enabled by the reference's ready). Enabling the paths from the power-on reset instead of ready was judged in the design review to deadlock at ss_cold.
 
 Every figure in this note comes from `signoff sim signoff/kaolect.toml rect --corner CORNER` on the extraction of the layout of commit fb44866 (symptom), from `signoff run signoff/kaolect.toml`, `make ramp` and `make lowrail` on the layout of the fix, and from the turnoff testbench on the two schematics named, one corner a run.
