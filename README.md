@@ -210,6 +210,6 @@ The search logic (`rtl/kaolect_cal.sv`) sits outside the analog top level and co
 | por | `benches/por.sp` | the power-on reset on slow rail ramps both ways |
 | shift | `benches/shift.sp` | the level shifters at the lowest vlogic and the clock slicer, running and stopped |
 | latch | `benches/latch.sp` | latch decisions of both signs on both sides, its offset, decision time and current |
-| turnoff | `benches/turnoff.sp` | the drawn path alone on the coil hump at each corner, its rail at 1.8 V through 100 ohm, codes 0 to 15: the zero-current code and the threshold at every code (`signoff/path.toml`) |
+| turnoff | `benches/turnoff.sp` | the drawn path alone on the coil hump at each corner, its rail at 1.8 V through 100 ohm, codes 0 to 15: the zero-current code and the threshold at every code (`signoff/path.toml`; with the rail at 1.0, 1.2 and 1.4 V, `make lowrail`, outside CI) |
 
 Design notes on failures met during the design, with their causes and fixes, are in `doc/`, and the findings of the design review with the runs that cover them are in `doc/design_review.rst`. `tools/osdi_nan_probe.c` (`make nanprobe`, outside CI) is a diagnostic library that, preloaded into ngspice, reports the first compiled-model evaluation that turns finite node voltages into NaN; the note on the whole-circuit time-step stops says how it was used.

@@ -45,6 +45,8 @@ A rising field enables both paths at code 0 while the rail is still near 1 V, an
 | 1.4 V | -130.5 mV | -288.7 mV | -330.3 mV | -10.3 mV |
 | 1.8 V (`signoff/path.toml`) | +56.3 mV | -20.0 mV | -40.6 mV | +106.5 mV |
 
+At ss_hot the present schematic without wire loads reads -809.8, -310.0 and -101.7 mV at 1.0, 1.2 and 1.4 V, and the schematic of commit fb44866 -1126.9, -499.0 and -251.7 mV.
+
 The decision chain slows down at every stage as the rail falls. Times of each node's mid-rail crossing after the current's zero, at ss_hot and code 0 (the same testbench with the internal nodes saved, extracted path):
 
 | Rail | out2 rises | c falls | on falls | onb rises | pg falls | switch opens |
@@ -66,6 +68,6 @@ Sizing within this logic does not reach a 1.2 V rail. Three copies of the extrac
 
 Doubling a NAND gate loads the gate before it, and on itself carries 24 fF of wiring and six gate inputs, so each step buys a few tenths of a nanosecond where about 5 ns are missing.
 
-At ss_hot the schematic without wire loads reads -809.8, -310.0 and -101.7 mV at 1.0, 1.2 and 1.4 V, and the schematic of commit fb44866 -1126.9, -499.0 and -251.7 mV. With a field step the full field stands behind the rail from the start, and it crosses 1.6 V for the last time 1.7 to 3.4 us after onset, at most 1.2 us after the reference is ready. A slow ramp lets the paths take over near 1 V, where the reverse current that they let through balances the charge that they deliver. A path that opens before the current's zero at a rail near 1 V at the slow corners, or paths held off until the rail can run them, are still to be found; the second changes the start-up sequence that the architecture sets (paths enabled by the reference's ready). Enabling the paths from the power-on reset instead of ready was judged in the design review to deadlock at ss_cold.
+With a field step the full field stands behind the rail from the start, and it crosses 1.6 V for the last time 1.7 to 3.4 us after onset, at most 1.2 us after the reference is ready. A slow ramp lets the paths take over near 1 V, where the reverse current that they let through balances the charge that they deliver. A path that opens before the current's zero at a rail near 1 V at the slow corners, or paths held off until the rail can run them, are still to be found; the second changes the start-up sequence that the architecture sets (paths enabled by the reference's ready). Enabling the paths from the power-on reset instead of ready was judged in the design review to deadlock at ss_cold.
 
-Every figure in this note comes from `signoff sim signoff/kaolect.toml rect --corner CORNER` on the extraction of the layout of commit fb44866 (symptom), from `signoff run signoff/kaolect.toml`, `make ramp` and `make lowrail` on the layout of the fix, and from the turnoff testbench on the two schematics named, one corner a run.
+Every figure in this note comes from `signoff sim signoff/kaolect.toml rect --corner CORNER` on the extraction of the layout of commit fb44866 (symptom), from `signoff run signoff/kaolect.toml`, `make ramp` and `make lowrail` on the layout of the fix, from the turnoff testbench on the two schematics named, one corner a run, and from its deck run by ngspice with the internal nodes saved, on the extraction and on the widened copies.
